@@ -9,15 +9,15 @@ module tb_reset;
   logic       rst_n;
   logic       gain_hi = 1'b1;
   logic [3:0] d = 4'b0111;
-  logic [5:0] p;
+  logic [5:0] p, pl;
   logic [2:0] i;
   logic       ia, ga, lat, hg, lg;
   logic [3:0] q;
 
   wf_sequencer dut (.*);
 
-  logic [17:0] all_outputs;
-  assign all_outputs = {q, lg, hg, lat, ga, ia, i, p};
+  logic [23:0] all_outputs;
+  assign all_outputs = {pl, q, lg, hg, lat, ga, ia, i, p};
 
   int unknown_outputs = 0;
   int failures = 0;

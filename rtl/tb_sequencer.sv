@@ -11,7 +11,7 @@ module tb_sequencer;
   logic       rst_n = 1'b1;
   logic       gain_hi = 1'b0;
   logic [3:0] d = 4'b0011;
-  logic [5:0] p;
+  logic [5:0] p, pl;
   logic [2:0] i;
   logic       ia, ga, lat, hg, lg;
   logic [3:0] q;
@@ -85,8 +85,9 @@ module tb_sequencer;
     want_i = (window == 0) ? 3'b0 : 3'b1 << (window - 1);
 
     // reduction XOR is x when any bit is x or z; $isunknown misreads some known vectors in Icarus
-    if ((^{p, i, ia, ga, lat, hg, lg, q}) === 1'bx) fail("unknown output");
+    if ((^{p, pl, i, ia, ga, lat, hg, lg, q}) === 1'bx) fail("unknown output");
     if (p !== want_p) fail($sformatf("p=%b want %b", p, want_p));
+    if (pl !== (ref_h % 2 ? want_p : 6'b0)) fail($sformatf("pl=%b outside the late half", pl));
     if (i !== want_i) fail($sformatf("i=%b want %b", i, want_i));
     if (ga !== (started && gap_of(ref_h))) fail("ga window");
     if (lat !== ga) fail("lat differs from ga");

@@ -6,7 +6,8 @@ module wf_sequencer (
   input  logic       rst_n,
   input  logic       gain_hi,
   input  logic [3:0] d,       // comparator thermometer code
-  output logic [5:0] p,       // input phases P1..P6, also cut into pe1..pe6
+  output logic [5:0] p,       // input phases P1..P6
+  output logic [5:0] pl,      // late half of each P; the phase driver cuts Pe on the clock edge that ends it
   output logic [2:0] i,       // integration windows I1..I3
   output logic       ia,
   output logic       ga,
@@ -18,18 +19,19 @@ module wf_sequencer (
 
   // WINDOW DECODE
   // h is the half-slot index {slot, half}: even halves follow a rising edge, odd ones a falling edge.
-  localparam int WIDTH = 12;
+  localparam int WIDTH = 18;
 
   function automatic logic [WIDTH-1:0] windows(input logic [3:0] h);
-    logic [5:0] phase;
+    logic [5:0] phase, late;
     logic [2:0] integrate;
     logic       gap;
     phase     = 6'b1 << h[3:1];
+    late      = h[0] ? phase : 6'b0;
     integrate = {h == 4'd7 || h == 4'd8 || h == 4'd9,
                  h == 4'd3 || h == 4'd4 || h == 4'd5,
                  h == 4'd11 || h == 4'd0 || h == 4'd1};
     gap       = h == 4'd2 || h == 4'd6 || h == 4'd10;
-    return {gap, gap, |integrate, integrate, phase};
+    return {late, gap, gap, |integrate, integrate, phase};
   endfunction
 
   // SLOT COUNTER
@@ -59,7 +61,7 @@ module wf_sequencer (
     else if (running) fall_half <= windows({slot, 1'b1}) ^ rise_half;
 
   assign window = rise_half ^ fall_half;
-  assign {lat, ga, ia, i, p} = window;
+  assign {pl, lat, ga, ia, i, p} = window;
 
   // GAIN SELECT
   // gain_hi is asynchronous; it reaches hg only on the rising edge that opens a G window.

@@ -3,7 +3,7 @@
 
 module wf_sequencer_cosim (
   input  logic [6:0]  inputs,   // {d[3:0], gain_hi, rst_n, clk75}
-  output logic [17:0] outputs   // {q[3:0], lg, hg, lat, ga, ia, i[2:0], p[5:0]}
+  output logic [23:0] outputs   // {pl[5:0], q[3:0], lg, hg, lat, ga, ia, i[2:0], p[5:0]}
 );
 
   wf_sequencer sequencer (
@@ -18,7 +18,8 @@ module wf_sequencer_cosim (
     .lat    (outputs[11]),
     .hg     (outputs[12]),
     .lg     (outputs[13]),
-    .q      (outputs[17:14])
+    .q      (outputs[17:14]),
+    .pl     (outputs[23:18])
   );
 
 endmodule
