@@ -7,11 +7,12 @@ XMip foldn inp tail tail sg13_lv_pmos w=260u l=0.15u ng=26 ad=88.4p as=88.4p pd=
 XMin foldp inn tail tail sg13_lv_pmos w=260u l=0.15u ng=26 ad=88.4p as=88.4p pd=520.7u ps=520.7u
 
 * FOLDING SINKS
-* about half on nbias and half on the CMFB node, so the CMFB node sits near nbias
-XMsbp foldp nbias vssa vssa sg13_lv_nmos w=28u l=0.3u ng=3 ad=9.52p as=9.52p pd=56.68u ps=56.68u
-XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=26u l=0.3u ng=3 ad=8.84p as=8.84p pd=52.68u ps=52.68u
-XMsbn foldn nbias vssa vssa sg13_lv_nmos w=28u l=0.3u ng=3 ad=9.52p as=9.52p pd=56.68u ps=56.68u
-XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=26u l=0.3u ng=3 ad=8.84p as=8.84p pd=52.68u ps=52.68u
+* about a quarter on nbias and the rest on the CMFB node, so the output common mode sits within
+* 15 mV of vcmo at every corner
+XMsbp foldp nbias vssa vssa sg13_lv_nmos w=14u l=0.3u ng=2 ad=4.76p as=4.76p pd=28.68u ps=28.68u
+XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=43u l=0.3u ng=4 ad=14.62p as=14.62p pd=86.68u ps=86.68u
+XMsbn foldn nbias vssa vssa sg13_lv_nmos w=14u l=0.3u ng=2 ad=4.76p as=4.76p pd=28.68u ps=28.68u
+XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=43u l=0.3u ng=4 ad=14.62p as=14.62p pd=86.68u ps=86.68u
 
 * CASCODES
 XMncp outp ncas foldp vssa sg13_lv_nmos w=40u l=0.15u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u

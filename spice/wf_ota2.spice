@@ -7,11 +7,12 @@ XMip foldn inp tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=13
 XMin foldp inn tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=130.7u ps=130.7u
 
 * FOLDING SINKS
-* about half on nbias and half on the CMFB node, so the CMFB node sits near nbias
-XMsbp foldp nbias vssa vssa sg13_lv_nmos w=7u l=0.3u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=6.5u l=0.3u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
-XMsbn foldn nbias vssa vssa sg13_lv_nmos w=7u l=0.3u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=6.5u l=0.3u ng=1 ad=2.21p as=2.21p pd=13.68u ps=13.68u
+* about a quarter on nbias and the rest on the CMFB node, so the output common mode sits within
+* 15 mV of vcmo at every corner
+XMsbp foldp nbias vssa vssa sg13_lv_nmos w=3.5u l=0.3u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=12u l=0.3u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XMsbn foldn nbias vssa vssa sg13_lv_nmos w=3.5u l=0.3u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=12u l=0.3u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
 
 * CASCODES
 XMncp outp ncas foldp vssa sg13_lv_nmos w=10u l=0.15u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
