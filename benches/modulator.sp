@@ -1,0 +1,79 @@
+Watfold whole modulator converting a coherent sine
+
+* The command bench sets gainhi and amp for each mode. Three cycles fall in 128 outputs at
+* 37.5 MS/s, kept after 16 settling outputs.
+.param gainhi=0
+.param amp=0.2506
+.param fin=878.90625k
+.param trst=40n
+
+* SUPPLIES AND REFERENCES
+vsa vdda_s 0 {vdd}
+rsa vdda_s vdda 1
+vsd vddd_s 0 {vddd}
+rsd vddd_s vddd 1
+vcms vcm_s 0 {vcm}
+rcm vcm_s vcm 10
+vrps vrefp_s 0 {vrefp}
+rrp vrefp_s vrefp 10
+vrns vrefn_s 0 {vrefn}
+rrn vrefn_s vrefn 10
+
+* INPUT, 100 OHM A SIDE
+vip inp_s 0 sin({vcm} {amp/2} {fin} 0 0 0)
+rip inp_s inp 100
+vin inn_s 0 sin({vcm} {-amp/2} {fin} 0 0 0)
+rin inn_s inn 100
+
+* CLOCK AND CONTROL
+* 75 MHz, first rising edge at 5 ns, 50 ps edges
+vclk clk_s 0 pulse(0 {vddd} 5n 50p 50p 6.6167n 13.3333n)
+rclk clk_s clk75 50
+vrst rst_s 0 pwl(0 0 {trst} 0 {trst+0.1n} {vddd})
+rrst rst_s rst_n 1k
+vgain gain_s 0 {gainhi*vddd}
+rgain gain_s gain_hi 1k
+
+* MODULATOR
+Xdut vdda 0 vddd 0 inp inn vcm vrefp vrefn clk75 rst_n gain_hi q0 q1 q2 q3 wf_modulator
+.include spice/wf_flash.spice
+.include spice/wf_timing.spice
+.include spice/wf_int1.spice
+.include spice/wf_int2.spice
+.include spice/wf_modulator.spice
+
+* START NEAR THE OPERATING POINT
+* The summing and CMFB nodes have no DC path while the switches are open, so the operating point
+* does not converge. The run starts from these typical values instead and settles in 16 outputs.
+.ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)={vcm} v(vrefp)={vrefp} v(vrefn)={vrefn}
+.ic v(inp)={vcm} v(inn)={vcm}
+.ic v(xdut.vcmi)=0.259 v(xdut.vboost)=1.097 v(xdut.vcmo)=0.5596 v(xdut.nbias)=0.4231
+.ic v(xdut.pbias)=0.627 v(xdut.pcas)=0.3837 v(xdut.ncas)=0.7233
+.ic v(xdut.xbias.cmiref)=0.2766 v(xdut.xbias.fgate)=0.8138 v(xdut.xbias.fdrain)=0.45
+.ic v(xdut.xbias.pgate)=0.673 v(xdut.xbias.lmir)=0.70 v(xdut.xbias.lfb)=0.598
+.ic v(xdut.xbias.core)=0.080 v(xdut.xbias.ncasd)=0.479 v(xdut.xbias.pcasd)=0.720
+.ic v(xdut.xbias.ltail)=0.278
+.ic v(xdut.sump)=0.259 v(xdut.sumn)=0.259 v(xdut.y1p)=0.56 v(xdut.y1n)=0.56
+.ic v(xdut.xint1.xota.ctrl)=0.44 v(xdut.xint1.xota.tail)=0.79
+.ic v(xdut.xint1.xota.foldp)=0.258 v(xdut.xint1.xota.foldn)=0.258
+.ic v(xdut.xint1.xota.topp)=0.908 v(xdut.xint1.xota.topn)=0.908
+.ic v(xdut.xint1.xota.rtp)=0.5596 v(xdut.xint1.xota.rtn)=0.5596
+.ic v(xdut.xint1.xota.rbp)=0.4231 v(xdut.xint1.xota.rbn)=0.4231
+.ic v(xdut.xint2.sump)=0.259 v(xdut.xint2.sumn)=0.259 v(xdut.y2p)=0.56 v(xdut.y2n)=0.56
+.ic v(xdut.xint2.xota.ctrl)=0.455 v(xdut.xint2.xota.tail)=0.80
+.ic v(xdut.xint2.xota.foldp)=0.259 v(xdut.xint2.xota.foldn)=0.259
+.ic v(xdut.xint2.xota.topp)=0.91 v(xdut.xint2.xota.topn)=0.91
+.ic v(xdut.xint2.xota.rtp)=0.5596 v(xdut.xint2.xota.rtn)=0.5596
+.ic v(xdut.xint2.xota.rbp)=0.4231 v(xdut.xint2.xota.rbn)=0.4231
+
+* xtrtol keeps the usual truncation tolerance; d_cosim would otherwise cut it to 1
+.options method=gear reltol=2e-3 klu xtrtol=7
+.control
+set num_threads=1
+set filetype=ascii
+save q0 q1 q2 q3 i(vsa) i(vsd) i(vcms) i(vrps) i(vrns)
+tran 0.1n 3920n 0 0.25n uic
+write modulator.raw q0 q1 q2 q3 i(vsa) i(vsd) i(vcms) i(vrps) i(vrns)
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,49 @@
+"""Output spectrum of the whole-modulator run in both gain modes, from its raw files."""
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import modulator  # noqa: E402
+from watfold import rawfile  # noqa: E402
+
+LABELS = {"0db": "0 dB mode, -6 dBFS", "14db": "14 dB mode, -20 dBFS"}
+
+
+def spectrum_db(levels):
+    """Blackman-Harris windowed power in dB of full scale, one bin per output rate/length."""
+    n = np.arange(len(levels))
+    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * n / len(n))
+              + 0.14128 * np.cos(4 * np.pi * n / len(n)) - 0.01168 * np.cos(6 * np.pi * n / len(n)))
+    amplitude = np.abs(np.fft.rfft(levels * window)) / window.sum()
+    return 20 * np.log10(np.maximum(2 * amplitude, 1e-9))
+
+
+def main():
+    run, target = Path(sys.argv[1]), Path(sys.argv[2])
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for mode, label in LABELS.items():
+        vectors = rawfile.read(run / mode / "modulator.raw")
+        threshold = max(vectors["v(q0)"].max(), vectors["v(q3)"].max()) / 2
+        levels, _ = modulator.output_stream(vectors, threshold)
+        frequency = np.arange(len(levels) // 2 + 1) / (len(levels) * modulator.OUTPUT_PERIOD)
+        axes.plot(frequency / 1e6, spectrum_db(levels), marker=".", linewidth=0.8, label=label)
+    axes.axvline(1.0, color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBFS")
+    axes.set_xlim(0, 18.75)
+    axes.set_title("Transistor run, 128 outputs at 37.5 MS/s (schematic, tt)", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    target.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(target)
+
+
+if __name__ == "__main__":
+    main()
