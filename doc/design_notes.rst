@@ -46,3 +46,125 @@ OTA gain near 40 dB (open)
 
 Open-loop gain is about 40 dB against the 60 dB budget, because the cascodes are 0.15 um long and
 the current sources 0.3 um. Longer cascodes would raise it at some cost in speed.
+
+Sequencer outputs stuck at zero under d_cosim
+---------------------------------------------
+
+The first co-simulation of wf_sequencer left every window low. d_cosim maps the first node of
+each vector to the most significant bit of the Verilog port, so the clock went into d[3]. wf_timing
+now lists both vectors from the top bit down, and the window edges follow clk75 by the 0.6 ns
+delay set on the model.
+
+Whole-modulator operating point fails
+-------------------------------------
+
+Gmin and source stepping both failed on the first whole-modulator deck, and the transient then
+stopped on NaN at the first time point. While reset holds every switch open, the OTA summing
+nodes and the CMFB control nodes have no DC path, so each OTA sits open loop on a floating input.
+The modulator bench now skips the operating point and starts from initial conditions at the
+typical bias point. It keeps 16 settling outputs before the record. Power-up from zero is the
+startup bench's job, which ramps every supply with no initial conditions at all.
+
+DAC2 added to the second integrator
+-----------------------------------
+
+INT1 inverts from its summing node to its output, and wf_stage2 takes its input the same way, so
+with DAC2 wired like DAC1 the second integrator would add the feedback instead of subtracting it.
+The top level feeds y1 crossed into INT2 and y2 crossed into the flash, which restores
+NTF = (1 - z^-1)^2 with a high code for a high input.
+
+Whole-modulator run took over an hour a mode
+--------------------------------------------
+
+The first 200 ns of the whole modulator took 349 CPU s. ngspice cuts the truncation tolerance
+to 1 as soon as an XSPICE device is present, and the 20 ps print step also capped the time step.
+With xtrtol=7, reltol=1e-3, KLU, and a 0.25 ns step limit the same run is five times faster, and
+a whole mode of 3.92 us takes about 25 CPU minutes at tt. Nearly all of that time is MOS model
+evaluation (48 of 53 s in a profiled run), so fewer devices is the next lever.
+
+Conversion gain 0.18 dB low at tt
+---------------------------------
+
+The first converting run at tt read -0.18 dB in 0 dB mode against -0.02 dB for the ideal FIR.
+OTA1's open-loop gain of about 42 dB leaks about 1% of INT1's state each cycle, and the loop
+divides the signal transfer by 1 + 2 times that leak, because a2 / (a1 c2) = 2. A higher OTA1 gain
+(longer cascodes) removes it. It stays within the 0.3 dB of the row.
+
+Loop bench operating point with the whole sampler
+-------------------------------------------------
+
+An operating point with the whole sampling array took 9 s and gave singular-matrix warnings, and
+the CMFB level search needs 18 of them. The loop bench now lumps the taps and the DAC into
+capacitors behind switches of the same total width. The settle bench keeps the whole array.
+
+Loop bench CMFB search at ff_hot
+--------------------------------
+
+With 100 Mohm paths on the summing nodes and a 1 Gohm hold, junction leakage at 85 C pulled the
+summing nodes to 0.31 V and the output common mode to 0.26 to 0.31 V, so the CMFB level search had
+no root. 1 Mohm disturbed OTA2's sign check at 100 kHz. We now use 2 Mohm on OTA1's summing nodes
+and 20 Mohm on OTA2's and on the CMFB hold, each several times the node impedance at 100 kHz.
+A secant search also diverged at ss_cold where the output common mode saturates, so the search is
+a bisection.
+
+CMFB slow to settle in the settle bench
+---------------------------------------
+
+The SC refresh moves about 15% of the error a cycle (0.15 pF reference against 0.29 pF of sense
+capacitor and sink gates). Started from nbias, the output common mode still moved 10 mV over two
+cycles after 400 ns. The settle bench now holds the CMFB node from a searched level through
+20 Mohm, a time constant of about 10 us against the 390 ns run. A 100 ps print step showed 1.9 mV
+of common-mode drift at ff_hot where 50 ps showed 0.01 mV, so the bench keeps 50 ps.
+
+Taps bench: reset and time step
+-------------------------------
+
+A 4 um reset switch left up to 17 mV at the start of each window, and the tap sum read 1.02 of
+design, because Cint1 could not empty in the 5.5 ns reset. 40 um summing-node switches and a
+20 um output short bring the starts within 1 uV. The first deck also ran with a 20 ps step
+argument, which ngspice takes as the largest step, so one mode took 150 s. A 0.5 ns step limit,
+shared edge times and reltol=1e-3 bring it to 60 s. trtol=14 aborted three ss_cold seeds with
+"timestep too small", so the deck keeps the default.
+
+Taps bench: staircase and offset
+--------------------------------
+
+The first staircase reached 0.6 V differential, 1.6 dB over full scale, so the largest level is
+now 0.39 V (-2 dBFS). A check that every window starts within 2 mV of zero failed mismatch seeds,
+because OTA1's offset adds about 2 mV to every window. The fit now carries an offset term, and the
+check holds the spread of the starts about their median.
+
+vboost sagged under the bootstrap and booster load
+--------------------------------------------------
+
+In the taps bench at ss_cold the vboost output of wf_bias fell from 1.076 V at the operating point
+to 0.78 to 0.85 V once the 12 bootstraps and 5 boosters switched, and the mismatch-free alias
+rejection read 49.6 dB. The cells drew 23 and 80 uA each from vboost, where their gate charge
+explains about 5 uA. At the off edge XMNx2 pulls ctl down with the bottom plate, and its only
+pull-up XMPx3 needs the gate below the top plate by a threshold. The top plate is dragged down
+through XMPp by the gate pull-down, so each cell settled for the whole off phase with the gate near
+0.2 V, XMPx3 off and XMPp on, and XMPc fed vboost straight into the pull-down.
+
+A PMOS from vboost to ctl, gated by clk (XMPctl), now lifts ctl as soon as clk falls, so XMPp is
+off before the pull-down starts. It stays off in the on phase because vboost never exceeds vddd.
+XMNx1 is doubled to keep the on edge fast against it, and the boost capacitors grew by 6 to 8% to
+keep the boosted level. In the phase generator with its real vboost, the load at ss_cold fell from
+279 to 9 uA (bootstraps) and from 403 to 30 uA (boosters), and vboost now averages 1.061 V
+against 1.076 V at its operating point. The largest gate-oxide voltage at ff_hot fell from 1.66 to
+1.64 V. These figures come from development decks of the phase generator alone, not from a
+committed bench.
+
+Output common mode off vcmo
+--------------------------
+
+The startup bench at tt read the second integrator's output common mode 35 mV above vcmo. The SC
+CMFB has no gain on the offset between the CMFB node and nbias, and with half the sink width on
+each node that offset ran from -12 to +35 mV in OTA1 and +4 to +48 mV in OTA2 over the three
+corners (static operating point with the CMFB held at its settled level). A quarter of the sink
+width now sits on nbias and three quarters on the CMFB node, so a smaller offset carries the same
+current error. The offsets became -14 to +13 mV (OTA1) and -18 to +2 mV (OTA2). In the running
+modulator the startup bench reads each about 7 to 10 mV higher than the static figure, and with
+11 um on OTA2's CMFB node it read +24 mV at ff_hot, so OTA2 now has 12 um there. These offsets come
+from a development operating-point deck, not from a committed bench. The loop bench's CMFB
+search then landed in a collapsed state at ss_cold from its 0.05 V start, so it now starts within
+0.2 to 0.7 V.
