@@ -1,4 +1,3 @@
-"""Command-bench helpers: a bench deck assembled for the corner, and ngspice runs side by side."""
 import os
 import re
 import subprocess

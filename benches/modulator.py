@@ -1,4 +1,3 @@
-"""Whole-modulator bench: both gain modes in parallel, then gain, gain step and power."""
 import math
 import sys
 from pathlib import Path

@@ -1,4 +1,3 @@
-"""Output spectrum of the whole-modulator run in both gain modes, from its raw files."""
 import sys
 from pathlib import Path
 

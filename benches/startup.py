@@ -1,4 +1,3 @@
-"""Start-up bench: design values from a separate operating point, then a supply ramp."""
 import re
 import sys
 from pathlib import Path

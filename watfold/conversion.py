@@ -1,4 +1,3 @@
-"""Output stream of the modulator: sampling the code lines, levels in full scale, and gain."""
 import numpy as np
 
 from .spectrum import sine_fit

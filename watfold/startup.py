@@ -1,4 +1,3 @@
-"""Start-up time from per-cycle averages held against fixed design values."""
 import numpy as np
 
 CONFIRM = 8             # windows that must stay within limits at the end of the run
