@@ -45,7 +45,7 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - OTA1 settling in 14 dB mode at ss_cold with wcs caps needs 19 to 21 ns.
      - gm at least 4.3 mS at ss_cold, OTA1 1.35 mW.
      - settle at every corner, with tau.
-     - settle in CI with the whole array: met at tt and ff_hot, 21.9 ns at ss_cold (tau 2.85 ns),
+     - settle in CI with the whole array: met at tt and ff_hot, 22.1 ns at ss_cold (tau 2.86 ns),
        pending.
    * - R5
      - serious

@@ -46,10 +46,10 @@ Folded-cascode headroom
 -----------------------
 
 Both OTAs have a PMOS input pair at vcmi, about 0.25 V, because a PMOS pair at mid-rail would
-need its tail source above the 1.08 V supply at ss_cold. The output common mode sits at 0.5 to
-0.6 V so that the NMOS cascode below and the PMOS cascode above each keep their saturation
-margin at 1.08 V and -40 C, with a swing of about 0.2 V a side. wf_bias sets vcmo near 0.56 V,
-and OTA1's output common mode read 0.552 V at ss_cold and 0.599 V at ff_hot in the loop bench
-(schematic). The price of this headroom is speed at the cold corner: the constant-gm bias runs
-near weak inversion, its current falls to 0.55 of tt at -40 C, and OTA1 settling misses the 18 ns
-row there (24.9 ns in the settle bench).
+need its tail source above the 1.08 V supply at ss_cold. The output common mode sits near vcmo,
+about 0.56 V, so that the NMOS cascode below and the PMOS cascode above each keep their saturation
+margin at 1.08 V and -40 C, with a swing of about 0.2 V a side. The startup bench holds both
+integrators' output common modes within 20 mV of vcmo at every corner (figures in the README).
+The price of this headroom is speed at the cold corner: the constant-gm bias runs near weak
+inversion, its current falls to 0.55 of tt at -40 C, and OTA1 settling misses the 18 ns row there
+(22.1 ns in the settle bench, schematic).
