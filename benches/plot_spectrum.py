@@ -9,16 +9,14 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import modulator  # noqa: E402
-from watfold import rawfile  # noqa: E402
+from watfold import rawfile, spectrum  # noqa: E402
 
 LABELS = {"0db": "0 dB mode, -6 dBFS", "14db": "14 dB mode, -20 dBFS"}
 
 
 def spectrum_db(levels):
     """Blackman-Harris windowed power in dB of full scale, one bin per output rate/length."""
-    n = np.arange(len(levels))
-    window = (0.35875 - 0.48829 * np.cos(2 * np.pi * n / len(n))
-              + 0.14128 * np.cos(4 * np.pi * n / len(n)) - 0.01168 * np.cos(6 * np.pi * n / len(n)))
+    window = spectrum.blackman_harris(len(levels))
     amplitude = np.abs(np.fft.rfft(levels * window)) / window.sum()
     return 20 * np.log10(np.maximum(2 * amplitude, 1e-9))
 
