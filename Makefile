@@ -3,7 +3,7 @@ CONFIG := signoff/watfold.toml
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl sim test pytest rtl-bench signoff pending ron clean
+.PHONY: all rtl sim test pytest rtl-bench signoff pending ron layout layout-png clean
 
 all: rtl
 
@@ -34,6 +34,17 @@ pending:
 # switch on-resistance of every class at every corner
 ron:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ron --corner $$corner; done
+
+# sampling array layout, from the kit's PCells
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/wf_sampler.gds
+
+build/gds/wf_sampler.gds: layout/wf_sampler.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -n sg13g2 -r layout/wf_sampler.py
+
+layout-png: build/gds/wf_sampler.gds
+	$(PYTHON) layout/plot_layout.py build/gds/wf_sampler.gds doc/wf_sampler_layout.png
 
 clean:
 	rm -rf build

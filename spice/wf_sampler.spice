@@ -421,41 +421,4 @@ XL2n xs2n lg vcmi vssa sg13_lv_nmos w=32u l=0.13u ad=10.9p as=10.9p pd=64.7u ps=
 XH3n xs3n hg sumn vssa sg13_lv_nmos w=32u l=0.13u ad=10.9p as=10.9p pd=64.7u ps=64.7u
 XL3n xs3n lg vcmi vssa sg13_lv_nmos w=32u l=0.13u ad=10.9p as=10.9p pd=64.7u ps=64.7u
 
-* WIRE LOADS
-* input lines cross the whole array
-XWinp inp vssa cparasitic c=60f
-XWinn inn vssa cparasitic c=60f
-XWsump sump vssa cparasitic c=80f
-XWsumn sumn vssa cparasitic c=80f
-XWx1p xs1p vssa cparasitic c=15f
-XWx2p xs2p vssa cparasitic c=15f
-XWx3p xs3p vssa cparasitic c=15f
-XWx1n xs1n vssa cparasitic c=15f
-XWx2n xs2n vssa cparasitic c=15f
-XWx3n xs3n vssa cparasitic c=15f
-* MIM bottom plate to substrate, about 2 fF a unit, on the input plates
-XWu1_1p u1_1p vssa cparasitic c=13f
-XWu3_1p u3_1p vssa cparasitic c=33f
-XWu1_1n u1_1n vssa cparasitic c=13f
-XWu3_1n u3_1n vssa cparasitic c=33f
-XWu1_2p u1_2p vssa cparasitic c=13f
-XWu3_2p u3_2p vssa cparasitic c=33f
-XWu1_2n u1_2n vssa cparasitic c=13f
-XWu3_2n u3_2n vssa cparasitic c=33f
-XWu1_3p u1_3p vssa cparasitic c=13f
-XWu3_3p u3_3p vssa cparasitic c=33f
-XWu1_3n u1_3n vssa cparasitic c=13f
-XWu3_3n u3_3n vssa cparasitic c=33f
-XWu1_4p u1_4p vssa cparasitic c=13f
-XWu3_4p u3_4p vssa cparasitic c=33f
-XWu1_4n u1_4n vssa cparasitic c=13f
-XWu3_4n u3_4n vssa cparasitic c=33f
-XWu1_5p u1_5p vssa cparasitic c=13f
-XWu3_5p u3_5p vssa cparasitic c=33f
-XWu1_5n u1_5n vssa cparasitic c=13f
-XWu3_5n u3_5n vssa cparasitic c=33f
-XWu1_6p u1_6p vssa cparasitic c=13f
-XWu3_6p u3_6p vssa cparasitic c=33f
-XWu1_6n u1_6n vssa cparasitic c=13f
-XWu3_6n u3_6n vssa cparasitic c=33f
 .ends

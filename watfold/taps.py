@@ -115,3 +115,21 @@ def fit_window_taps(mode, window, levels, starts, ends):
         raise ValueError("one start and one end a cycle")
     weights = solve_taps(design, starts - ends)
     return weights[:4], weights[4]
+
+
+# ARRAY BENCH
+# Drawn units of each tap, oldest first: 1 and 3 in 0 dB mode, 5 and 15 with the extras in 14 dB mode
+MODE_UNITS = {"low": 1, "high": 5}
+
+
+def window_units(mode, window):
+    return np.array([coefficient * MODE_UNITS[mode] for _, coefficient in TAP_SCHEDULE[window]], dtype=float)
+
+
+def tap_error(weights, units):
+    """Largest departure of a tap from its drawn share, as a fraction of the tap sum."""
+    weights = np.asarray(weights, dtype=float)
+    units = np.asarray(units, dtype=float)
+    if weights.shape != units.shape or weights.sum() == 0 or units.sum() == 0:
+        raise ValueError("taps and units disagree")
+    return float(np.max(np.abs(weights / weights.sum() - units / units.sum())))
