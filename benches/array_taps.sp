@@ -5,7 +5,8 @@ Watfold tap charges of the sampling array alone, both gain modes
 * is integrated into qp and qn (1 V per pC). Cycles 1 to 5 run in 0 dB mode, 6 to 10 in 14 dB mode.
 
 .param tp={80n/6}
-.param vb={min(vddd, 1.1)}
+* the phase drivers swing to the digital supply, which every corner holds equal to vdd
+.param vb={min(vdd, 1.1)}
 .param vbst={vcm + vb}
 .param vcmi=0.25
 * staircase step, volts differential, as in the whole-circuit bench
@@ -94,45 +95,45 @@ rinn inn_s inn 10
 
 * INPUT PHASES
 * Pe opens 0.3 ns before the bootstrapped gate falls and sets the sampling instant
-vck1 ck1 0 pulse(0 {vddd} {0*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
-vck2 ck2 0 pulse(0 {vddd} {1*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
-vck3 ck3 0 pulse(0 {vddd} {2*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
-vck4 ck4 0 pulse(0 {vddd} {3*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
-vck5 ck5 0 pulse(0 {vddd} {4*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
-vck6 ck6 0 pulse(0 {vddd} {5*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
-vpe1 pe1 0 pulse(0 {vddd} {0*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
-vpe2 pe2 0 pulse(0 {vddd} {1*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
-vpe3 pe3 0 pulse(0 {vddd} {2*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
-vpe4 pe4 0 pulse(0 {vddd} {3*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
-vpe5 pe5 0 pulse(0 {vddd} {4*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
-vpe6 pe6 0 pulse(0 {vddd} {5*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
+vck1 ck1 0 pulse(0 {vdd} {0*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
+vck2 ck2 0 pulse(0 {vdd} {1*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
+vck3 ck3 0 pulse(0 {vdd} {2*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
+vck4 ck4 0 pulse(0 {vdd} {3*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
+vck5 ck5 0 pulse(0 {vdd} {4*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
+vck6 ck6 0 pulse(0 {vdd} {5*tp+0.3n} 0.1n 0.1n {tp-0.9n} 80n)
+vpe1 pe1 0 pulse(0 {vdd} {0*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
+vpe2 pe2 0 pulse(0 {vdd} {1*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
+vpe3 pe3 0 pulse(0 {vdd} {2*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
+vpe4 pe4 0 pulse(0 {vdd} {3*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
+vpe5 pe5 0 pulse(0 {vdd} {4*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
+vpe6 pe6 0 pulse(0 {vdd} {5*tp+0.3n} 0.1n 0.1n {tp-1.2n} 80n)
 * ideal bootstrap: the gate follows its input plus vddd while the clock is high
-bgp1 gp1 0 v={v(ck1)/vddd*(v(inp)+vddd)}
-bgp2 gp2 0 v={v(ck2)/vddd*(v(inp)+vddd)}
-bgp3 gp3 0 v={v(ck3)/vddd*(v(inp)+vddd)}
-bgp4 gp4 0 v={v(ck4)/vddd*(v(inp)+vddd)}
-bgp5 gp5 0 v={v(ck5)/vddd*(v(inp)+vddd)}
-bgp6 gp6 0 v={v(ck6)/vddd*(v(inp)+vddd)}
-bgn1 gn1 0 v={v(ck1)/vddd*(v(inn)+vddd)}
-bgn2 gn2 0 v={v(ck2)/vddd*(v(inn)+vddd)}
-bgn3 gn3 0 v={v(ck3)/vddd*(v(inn)+vddd)}
-bgn4 gn4 0 v={v(ck4)/vddd*(v(inn)+vddd)}
-bgn5 gn5 0 v={v(ck5)/vddd*(v(inn)+vddd)}
-bgn6 gn6 0 v={v(ck6)/vddd*(v(inn)+vddd)}
+bgp1 gp1 0 v={v(ck1)/vdd*(v(inp)+vdd)}
+bgp2 gp2 0 v={v(ck2)/vdd*(v(inp)+vdd)}
+bgp3 gp3 0 v={v(ck3)/vdd*(v(inp)+vdd)}
+bgp4 gp4 0 v={v(ck4)/vdd*(v(inp)+vdd)}
+bgp5 gp5 0 v={v(ck5)/vdd*(v(inp)+vdd)}
+bgp6 gp6 0 v={v(ck6)/vdd*(v(inp)+vdd)}
+bgn1 gn1 0 v={v(ck1)/vdd*(v(inn)+vdd)}
+bgn2 gn2 0 v={v(ck2)/vdd*(v(inn)+vdd)}
+bgn3 gn3 0 v={v(ck3)/vdd*(v(inn)+vdd)}
+bgn4 gn4 0 v={v(ck4)/vdd*(v(inn)+vdd)}
+bgn5 gn5 0 v={v(ck5)/vdd*(v(inn)+vdd)}
+bgn6 gn6 0 v={v(ck6)/vdd*(v(inn)+vdd)}
 
 * INTEGRATION PHASES
 * each I is off 0.5 ns before the next P starts; the plate shorts follow I at the boosted level
-vi1 i1 0 pulse(0 {vddd} {5.5*tp+0.1n} 0.1n 0.1n {1.5*tp-0.5n} 80n)
-vi2 i2 0 pulse(0 {vddd} {1.5*tp+0.1n} 0.1n 0.1n {1.5*tp-0.5n} 80n)
-vi3 i3 0 pulse(0 {vddd} {3.5*tp+0.1n} 0.1n 0.1n {1.5*tp-0.5n} 80n)
-bbi1 bi1 0 v={v(i1)/vddd*vbst}
-bbi2 bi2 0 v={v(i2)/vddd*vbst}
-bbi3 bi3 0 v={v(i3)/vddd*vbst}
+vi1 i1 0 pulse(0 {vdd} {5.5*tp+0.1n} 0.1n 0.1n {1.5*tp-0.5n} 80n)
+vi2 i2 0 pulse(0 {vdd} {1.5*tp+0.1n} 0.1n 0.1n {1.5*tp-0.5n} 80n)
+vi3 i3 0 pulse(0 {vdd} {3.5*tp+0.1n} 0.1n 0.1n {1.5*tp-0.5n} 80n)
+bbi1 bi1 0 v={v(i1)/vdd*vbst}
+bbi2 bi2 0 v={v(i2)/vdd*vbst}
+bbi3 bi3 0 v={v(i3)/vdd*vbst}
 
 * GAIN MODE
 * lg opens before hg closes, both inside G3 of cycle 5
-vlg lg 0 pwl(0 {vddd} {400n+5*tp+0.3n} {vddd} {400n+5*tp+0.4n} 0)
-vhg hg 0 pwl(0 0 {400n+5*tp+0.8n} 0 {400n+5*tp+0.9n} {vddd})
+vlg lg 0 pwl(0 {vdd} {400n+5*tp+0.3n} {vdd} {400n+5*tp+0.4n} 0)
+vhg hg 0 pwl(0 0 {400n+5*tp+0.8n} 0 {400n+5*tp+0.9n} {vdd})
 
 * SAMPLING ARRAY
 xsmp 0 inp inn sump sumn vcmi gp1 gp2 gp3 gp4 gp5 gp6 gn1 gn2 gn3 gn4 gn5 gn6

@@ -35,7 +35,7 @@ W1_WINDOW = {1: 2, 2: 1, 3: 3, 4: 2, 5: 1, 6: 3}
 W3_WINDOW = {1: 3, 2: 3, 3: 1, 4: 1, 5: 2, 6: 2}
 # top-plate net of every unit: column A at block x 0, column B at 16
 COL_A = {r: "x3" for r in range(ROWS)} | {4: "b3", 5: "b3", 6: "b3"}
-COL_B = {0: "x1", 1: "x1", 2: "b1", 3: "x1", 4: "x1"} | {r: "x3" for r in range(5, ROWS)}
+COL_B = {0: "b1", 1: "x1", 2: "x1", 3: "x1", 4: "x1"} | {r: "x3" for r in range(5, ROWS)}
 # TopMetal2 track centre of each top-plate net, block x. The outer slot of each column holds a
 # vssa shield instead, so the tracks of two sets never run side by side.
 TOP_TRACK = {("A", "b3"): 5.0, ("A", "x3"): 9.0, ("B", "x1"): 17.0, ("B", "b1"): 21.0, ("B", "x3"): 21.0}
@@ -213,6 +213,9 @@ def unit(x, row, side=FLAT):
 Y_TOP = PITCH * (ROWS - 1) + 10.0
 Y_LINK_TOP = PITCH * ROWS + 14.0
 Y_SPLIT = PITCH * 5 - 1.0
+# the b1 unit sits in row 0 and its track stops above it, so its wiring load to u1 stays near a
+# third of the b3 group's
+Y_B1_END = 10.0
 
 
 def m3_link(x1, x2, y, side):
@@ -245,7 +248,7 @@ for side_name in ("p", "n"):
         box("tm2", 4.0, Y_STACK_TOP - 1.0, 6.0, Y_TOP, side)                     # b3
         box("tm2", 8.0, Y_STACK_TOP - 1.0, 10.0, Y_LINK_TOP + 1.0, side)         # x3, column A
         box("tm2", 16.0, Y_STACK_TOP - 1.0, 18.0, Y_SPLIT, side)                 # x1
-        box("tm2", 20.0, Y_STACK_TOP - 1.0, 22.0, Y_SPLIT, side)                 # b1
+        box("tm2", 20.0, Y_STACK_TOP - 1.0, 22.0, Y_B1_END, side)               # b1
         box("tm2", 20.0, Y_SPLIT + 2.0, 22.0, Y_LINK_TOP + 1.0, side)            # x3, column B
         box("tm2", 8.0, Y_LINK_TOP - 1.0, 22.0, Y_LINK_TOP + 1.0, side)          # x3 over the top dummies
         # shields, tied to the TopMetal1 frame at the bottom; the middle one also in TopMetal1
