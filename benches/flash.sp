@@ -1,12 +1,12 @@
 Watfold flash thresholds from both sides
 
-* One flash finds each of its four trip points twice by binary search, in steps of 20, 10, 5, 2.5,
-* 1.25 and 0.625 mV from the ideal threshold, which spans +-39.4 mV. Each round of ten loop cycles
-* holds one step of all eight searches, in the order G-, 0 up, 1 up, 2 up, 3 up, G+, 3 down,
-* 2 down, 1 down, 0 down. G- and G+ are y2 = -240 and +240 mV. A rising test always follows a y2
-* at least 85 mV below its threshold, where its comparator reads 0, and a falling test one at least
-* 85 mV above, so every trip point is approached from below and from above. Every decision that is
-* not a comparator's own test must read the side it is on; a misread fails the figure.
+* The four comparators of the flash, wired to the references as in wf_flash, each find their trip
+* point twice by binary search, in steps of 20, 10, 5, 2.5, 1.25 and 0.625 mV from the ideal
+* threshold, which spans +-39.4 mV. Each comparator has its own y2 lines, so all eight searches run
+* at once. A round of four loop cycles holds one step of each: G-, up, G+, down. At G- every y2 sits
+* 100 mV below its threshold and at G+ 100 mV above, so every rising test follows a level where the
+* comparator reads 0 and every falling test one where it reads 1. A misread guard fails the figure.
+* Own y2 lines leave out kickback from one comparator into another through a shared y2.
 
 .param tcyc=26.667n
 .param tg=3n
@@ -52,26 +52,22 @@ vbia biasrc 0 pulse({vb} 0 {tg+0.4n} 0.1n 0.1n 7.017n {tcyc})
 rbia biasrc bia 100
 
 * DECISION SCHEDULE
-* Decisions 0 and 1 are at G-, rounds start at decision 2. tested(c) is the comparator under
-* test at decision c, or -1 at a guard.
+* Decisions 0 and 1 are at G-, rounds start at decision 2.
 .func clamp1(x) {min(1, max(0, x))}
 .func cycle(t) {floor((t - tg)/tcyc)}
 .func applied(t) {max(0, floor((t - tm)/tcyc) + 1)}
-.func place(c) {c - 2 - 10*floor((c - 2)/10)}
-.func stage(c) {floor((c - 2)/10)}
-.func isup(c) {(c >= 2)*(place(c) >= 1)*(place(c) <= 4)}
-.func isdown(c) {(c >= 2)*(place(c) >= 6)}
-.func tested(c) {isup(c)*place(c) + isdown(c)*(10 - place(c)) - 1}
-.func guard(c) {(c >= 2)*(place(c) == 5)*0.48 - 0.24}
-.func side(c, k) {(tested(c) == -1)*(c >= 2)*(place(c) == 5) + (tested(c) > k)}
+.func place(c) {c - 2 - 4*floor((c - 2)/4)}
+.func stage(c) {floor((c - 2)/4)}
+.func isup(c) {(c >= 2)*(place(c) == 1)}
+.func isdown(c) {(c >= 2)*(place(c) == 3)}
+.func isabove(c) {(c >= 2)*(place(c) == 2)}
+.func isguard(c) {(c < 2) + (c >= 2)*((place(c) == 0) + (place(c) == 2))}
 .func stepsize(c) {0.02*pow(0.5, stage(c))}
-.func level(c, u0, u1, u2, u3, d0, d1, d2, d3) {(tested(c) == -1)*guard(c)
-+ + (tested(c) == 0)*(th0 + isup(c)*u0 + isdown(c)*d0) + (tested(c) == 1)*(th1 + isup(c)*u1 + isdown(c)*d1)
-+ + (tested(c) == 2)*(th2 + isup(c)*u2 + isdown(c)*d2) + (tested(c) == 3)*(th3 + isup(c)*u3 + isdown(c)*d3)}
-.func y2(t, u0, u1, u2, u3, d0, d1, d2, d3) {level(applied(t) - 1, u0, u1, u2, u3, d0, d1, d2, d3)
-+ + (level(applied(t), u0, u1, u2, u3, d0, d1, d2, d3) - level(applied(t) - 1, u0, u1, u2, u3, d0, d1, d2, d3))
+.func level(c, th, u, d) {th + isguard(c)*(0.2*isabove(c) - 0.1) + isup(c)*u + isdown(c)*d}
+.func y2(t, th, u, d) {level(applied(t) - 1, th, u, d)
++ + (level(applied(t), th, u, d) - level(applied(t) - 1, th, u, d))
 + * clamp1((t - tm - (applied(t) - 1)*tcyc)/0.2n)}
-.func misread(c, k, d, v) {(c >= 1)*(1 - (tested(c) == k))*abs(d/v - side(c, k))}
+.func misread(c, d, v) {(c >= 1)*isguard(c)*abs(d/v - isabove(c))}
 
 * SEARCH STATE
 * Bench integrators hold each search level and count misread decisions, in volts. A 1 mA*step
@@ -79,16 +75,16 @@ rbia biasrc bia 100
 * decision, is a pulse source, so its corners are time points and the integral is exact.
 vwin win 0 pulse(0 1 {tg+1.95n} 0.1n 0.1n 0.9n {tcyc})
 rwin win 0 1k
-bsu0 0 su0 i = 1m*v(win)*isup(cycle(time))*(tested(cycle(time)) == 0)*stepsize(cycle(time))*(1 - 2*v(d0)/v(vddd))
-bsu1 0 su1 i = 1m*v(win)*isup(cycle(time))*(tested(cycle(time)) == 1)*stepsize(cycle(time))*(1 - 2*v(d1)/v(vddd))
-bsu2 0 su2 i = 1m*v(win)*isup(cycle(time))*(tested(cycle(time)) == 2)*stepsize(cycle(time))*(1 - 2*v(d2)/v(vddd))
-bsu3 0 su3 i = 1m*v(win)*isup(cycle(time))*(tested(cycle(time)) == 3)*stepsize(cycle(time))*(1 - 2*v(d3)/v(vddd))
-bsd0 0 sd0 i = 1m*v(win)*isdown(cycle(time))*(tested(cycle(time)) == 0)*stepsize(cycle(time))*(1 - 2*v(d0)/v(vddd))
-bsd1 0 sd1 i = 1m*v(win)*isdown(cycle(time))*(tested(cycle(time)) == 1)*stepsize(cycle(time))*(1 - 2*v(d1)/v(vddd))
-bsd2 0 sd2 i = 1m*v(win)*isdown(cycle(time))*(tested(cycle(time)) == 2)*stepsize(cycle(time))*(1 - 2*v(d2)/v(vddd))
-bsd3 0 sd3 i = 1m*v(win)*isdown(cycle(time))*(tested(cycle(time)) == 3)*stepsize(cycle(time))*(1 - 2*v(d3)/v(vddd))
-bmr 0 mr i = 1m*v(win)*(misread(cycle(time), 0, v(d0), v(vddd)) + misread(cycle(time), 1, v(d1), v(vddd))
-+ + misread(cycle(time), 2, v(d2), v(vddd)) + misread(cycle(time), 3, v(d3), v(vddd)))
+bsu0 0 su0 i = 1m*v(win)*isup(cycle(time))*stepsize(cycle(time))*(1 - 2*v(d0)/v(vddd))
+bsu1 0 su1 i = 1m*v(win)*isup(cycle(time))*stepsize(cycle(time))*(1 - 2*v(d1)/v(vddd))
+bsu2 0 su2 i = 1m*v(win)*isup(cycle(time))*stepsize(cycle(time))*(1 - 2*v(d2)/v(vddd))
+bsu3 0 su3 i = 1m*v(win)*isup(cycle(time))*stepsize(cycle(time))*(1 - 2*v(d3)/v(vddd))
+bsd0 0 sd0 i = 1m*v(win)*isdown(cycle(time))*stepsize(cycle(time))*(1 - 2*v(d0)/v(vddd))
+bsd1 0 sd1 i = 1m*v(win)*isdown(cycle(time))*stepsize(cycle(time))*(1 - 2*v(d1)/v(vddd))
+bsd2 0 sd2 i = 1m*v(win)*isdown(cycle(time))*stepsize(cycle(time))*(1 - 2*v(d2)/v(vddd))
+bsd3 0 sd3 i = 1m*v(win)*isdown(cycle(time))*stepsize(cycle(time))*(1 - 2*v(d3)/v(vddd))
+bmr 0 mr i = 1m*v(win)*(misread(cycle(time), v(d0), v(vddd)) + misread(cycle(time), v(d1), v(vddd))
++ + misread(cycle(time), v(d2), v(vddd)) + misread(cycle(time), v(d3), v(vddd)))
 csu0 su0 0 1p
 csu1 su1 0 1p
 csu2 su2 0 1p
@@ -110,15 +106,39 @@ rmr mr 0 1e12
 
 * Y2 LINES
 * OTA2 output resistance in its closed loop
-by2p y2ps 0 v = {ycm} + 0.5*y2(time, v(su0), v(su1), v(su2), v(su3), v(sd0), v(sd1), v(sd2), v(sd3))
-by2n y2ns 0 v = {ycm} - 0.5*y2(time, v(su0), v(su1), v(su2), v(su3), v(sd0), v(sd1), v(sd2), v(sd3))
-ry2p y2ps y2p 500
-ry2n y2ns y2n 500
+by2p0 y2ps0 0 v = {ycm} + 0.5*y2(time, th0, v(su0), v(sd0))
+by2n0 y2ns0 0 v = {ycm} - 0.5*y2(time, th0, v(su0), v(sd0))
+by2p1 y2ps1 0 v = {ycm} + 0.5*y2(time, th1, v(su1), v(sd1))
+by2n1 y2ns1 0 v = {ycm} - 0.5*y2(time, th1, v(su1), v(sd1))
+by2p2 y2ps2 0 v = {ycm} + 0.5*y2(time, th2, v(su2), v(sd2))
+by2n2 y2ns2 0 v = {ycm} - 0.5*y2(time, th2, v(su2), v(sd2))
+by2p3 y2ps3 0 v = {ycm} + 0.5*y2(time, th3, v(su3), v(sd3))
+by2n3 y2ns3 0 v = {ycm} - 0.5*y2(time, th3, v(su3), v(sd3))
+ry2p0 y2ps0 y2p0 500
+ry2n0 y2ns0 y2n0 500
+ry2p1 y2ps1 y2p1 500
+ry2n1 y2ns1 y2n1 500
+ry2p2 y2ps2 y2p2 500
+ry2n2 y2ns2 y2n2 500
+ry2p3 y2ps3 y2p3 500
+ry2n3 y2ns3 y2n3 500
 
-* FLASH UNDER TEST
-Xflash vddd 0 vdda 0 y2p y2n vcm vrefp vrefn nbias ga bga ia bia lat d0 d1 d2 d3 wf_flash
+* COMPARATORS UNDER TEST
+* reference taps as in wf_flash, each on its own y2
+xc3 vdda 0 vddd 0 y2p3 y2n3 vrefn vrefn vrefn vrefp vrefp vrefp vcm nbias ga bga bia lat d3 wf_comparator
+xc2 vdda 0 vddd 0 y2p2 y2n2 vrefn vrefp vrefn vrefp vrefn vrefp vcm nbias ga bga bia lat d2 wf_comparator
+xc1 vdda 0 vddd 0 y2p1 y2n1 vrefp vrefn vrefp vrefn vrefp vrefn vcm nbias ga bga bia lat d1 wf_comparator
+xc0 vdda 0 vddd 0 y2p0 y2n0 vrefp vrefp vrefp vrefn vrefn vrefn vcm nbias ga bga bia lat d0 wf_comparator
 
-* DAC GATE LOADS
+* Y2 AND DAC GATE LOADS
+xw0 y2p0 0 cparasitic c=15f
+xw1 y2n0 0 cparasitic c=15f
+xw2 y2p1 0 cparasitic c=15f
+xw3 y2n1 0 cparasitic c=15f
+xw4 y2p2 0 cparasitic c=15f
+xw5 y2n2 0 cparasitic c=15f
+xw6 y2p3 0 cparasitic c=15f
+xw7 y2n3 0 cparasitic c=15f
 xl0 d0 0 cparasitic c=20f
 xl1 d1 0 cparasitic c=20f
 xl2 d2 0 cparasitic c=20f
@@ -126,23 +146,22 @@ xl3 d3 0 cparasitic c=20f
 
 * FLOATING PLATES
 * The run starts in I with the plates isolated, so they start near their auto-zero level.
-.ic v(xflash.xc0.xp)=0.8 v(xflash.xc0.xn)=0.8 v(xflash.xc1.xp)=0.8 v(xflash.xc1.xn)=0.8
-.ic v(xflash.xc2.xp)=0.8 v(xflash.xc2.xn)=0.8 v(xflash.xc3.xp)=0.8 v(xflash.xc3.xn)=0.8
+.ic v(xc0.xp)=0.8 v(xc0.xn)=0.8 v(xc1.xp)=0.8 v(xc1.xn)=0.8
+.ic v(xc2.xp)=0.8 v(xc2.xn)=0.8 v(xc3.xp)=0.8 v(xc3.xn)=0.8
 .ic v(su0)=0 v(su1)=0 v(su2)=0 v(su3)=0 v(sd0)=0 v(sd1)=0 v(sd2)=0 v(sd3)=0 v(mr)=0
 
-.include spice/wf_flash.spice
 .options method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(d0) v(d1) v(d2) v(d3) v(vddd) v(su0) v(su1) v(su2) v(su3) v(sd0) v(sd1) v(sd2) v(sd3) v(mr)
-+ i(vfa) i(vfd) i(vfcm) i(vfrp) i(vfrn) v(xflash.xc3.pon) v(xflash.xc3.xp) v(xflash.xc3.tail)
-tran 1n 1632.9n
++ i(vfa) i(vfd) i(vfcm) i(vfrp) i(vfrn) v(xc3.pon) v(xc3.xp) v(xc3.tail)
+tran 1n 700n
 
 * SEARCH RESULTS
-* levels after the last round, at the end of the read window of decision 61
+* levels after the last round, at the end of the read window of decision 25
 let tg = 3e-9
 let tc = 26.667e-9
-let te = tg + 61*tc + 3.1e-9
+let te = tg + 25*tc + 3.1e-9
 let ts = tg + 2*tc
 meas tran vl avg v(vddd) from=$&ts to=$&te
 meas tran fsu0 find v(su0) at=$&te
@@ -168,9 +187,8 @@ let err = max(err, max(abs(fsu2), abs(fsd2)))
 let err = 1000*max(err, max(abs(fsu3), abs(fsd3)))
 
 * CHECKS
-* Every decision that is not a comparator's own test must have read its side at full vddd swing
-* 2 ns after lat, so each comparator gave both 0 and 1 in every round; a search that ran to its
-* end of range failed too.
+* Every guard decision must have read its side at full vddd swing 2 ns after lat, so each
+* comparator gave both 0 and 1 in every round; a search that ran to its end of range failed too.
 let ok = (fmr lt 0.1) and (err lt 39)
 if ok
   let figure = err
@@ -191,10 +209,10 @@ let pwr_uw = -1e6*((cura + curd)*vl + curcm*0.6 + currp*0.85 + currn*0.35)
 
 * PREAMP HEADROOM
 * input device of the +187.5 mV comparator at the end of I before its last rising test
-let tp = tg + 56*tc - 0.1e-9
-meas tran vdr find v(xflash.xc3.pon) at=$&tp
-meas tran vgt find v(xflash.xc3.xp) at=$&tp
-meas tran vtl find v(xflash.xc3.tail) at=$&tp
+let tp = tg + 23*tc - 0.1e-9
+meas tran vdr find v(xc3.pon) at=$&tp
+meas tran vgt find v(xc3.xp) at=$&tp
+meas tran vtl find v(xc3.tail) at=$&tp
 let vds_mv = 1000*(vdr - vtl)
 let vgs_mv = 1000*(vgt - vtl)
 
