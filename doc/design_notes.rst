@@ -224,3 +224,30 @@ fallback. The holding plates of the array float while every switch is open at t 
 operating point has no unique answer there. We left it so, because the deck resets every window
 before it is measured, and the post script fails the run unless vcmi, vboost and the output
 common mode sit at working levels and every window starts from the same output.
+
+Flash bench over its CPU budget
+-------------------------------
+
+The flash bench took about 134 CPU seconds a seed in CI against the architecture's 30 s. All four
+comparators share y2, so their eight binary searches ran one after another, ten loop cycles a
+round. Each comparator now has its own y2 lines, wired to the references as wf_flash wires them, and
+all eight searches step together in rounds of four cycles (G-, up, G+, down). The run fell from
+1633 ns to 700 ns and a seed took 35 CPU seconds on a machine loaded with ten other runs. The 3
+sigma error at tt read 7.29 mV against 7.63 mV before. The bench no longer sees kickback from one
+comparator into another through a shared y2.
+
+Modulator run without a step limit
+----------------------------------
+
+We tried the whole-modulator run without its 0.25 ns limit on the time step, hoping to cut its CPU
+time. The 0 dB mode then took longer, not shorter, and the 14 dB mode saved nothing, so the limit
+stays.
+
+Outer tap error at ff_hot
+-------------------------
+
+Without mismatch the taps bench reads 81.1 dB of alias rejection at tt, 77.9 dB at ss_cold and
+73.9 dB at ff_hot, where the first outer tap of the I2 and I3 windows comes out about 8e-4 low.
+The error falls to 3e-4 at ff and 27 C, so it grows with temperature. Neither an ideal vcmi nor
+0.2 um long bottom-plate, dump or input switches moved it. We have not found its cause. It
+costs ff_hot about 2 dB of the mismatch run's margin, and it stands in signoff/pending.
