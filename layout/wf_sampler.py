@@ -66,14 +66,19 @@ BUS_GROUPS = [
     ["bi1", "bi2", "bi3"],
     ["hg", "lg", "vssa"],
 ]
-BUS_Y, GROUP_END = {}, {}
+# A vssa shield runs beside every bus. Bare neighbours coupled about 47 fF each over the array's
+# width, from one side's bus alone: a gate line into the next gate line, i3 and bi1 into gate
+# lines, sumn into xs1p. The extracted taps then lost up to 16% in the integrator bench.
+BUS_Y, GROUP_END, SHIELD_Y = {}, {}, []
 y = Y_BUS
 for group in BUS_GROUPS:
     for net in group:
-        BUS_Y[net] = y
-        y -= BUS_PITCH
+        SHIELD_Y.append(y)
+        BUS_Y[net] = y - BUS_PITCH
+        y -= 2 * BUS_PITCH
     for net in group:
         GROUP_END[net] = y + BUS_PITCH - 0.3
+SHIELD_Y.append(y)
 
 ly = pya.Layout()
 ly.dbu = 0.001
@@ -133,8 +138,12 @@ def m2_line(x, y1, y2, side=FLAT):
     box("m2", x - 0.145, y1, x + 0.145, y2, side)
 
 
+DROP_X = {}
+
+
 def drop(x, y_from, net, side=FLAT):
     """Metal2 from a device down to the end of its bus group, with a via at its own bus."""
+    DROP_X.setdefault(net, []).append(side.x(x))
     m2_line(x, y_from, GROUP_END[net], side)
     box("m2", x - 0.145, BUS_Y[net] - 0.25, x + 0.145, BUS_Y[net] + 0.25, side)
     square("v2", x, BUS_Y[net], 0.19, side)
@@ -346,10 +355,22 @@ stack(x_lo + 1.0, y_lo + 1.0, "m2", "m5")
 drop(x_lo + 1.0, y_lo + 1.0, "vssa")
 
 # BUSES AND PORTS
+# shields and the vssa bus join a strap beyond the right-hand end of the buses
+X_STRAP = BUS_X[1] + 1.0
+for ys in SHIELD_Y:
+    box("m3", BUS_X[0], ys - 0.2, X_STRAP + 0.5, ys + 0.2)
+box("m3", X_STRAP, SHIELD_Y[-1] - 0.2, X_STRAP + 0.5, SHIELD_Y[0] + 0.2)
+# A bootstrapped gate floats on its 270 fF boost capacitor while it is on, so its line spans only
+# its own two switches, and the gate port sits there; across the array it loaded the capacitor
+# with 110 fF and the extracted taps fell up to 16%.
 for net, yb in BUS_Y.items():
-    box("m3", BUS_X[0], yb - 0.2, BUS_X[1], yb + 0.2)
-    box("m3pin", BUS_X[0], yb - 0.2, BUS_X[0] + 1.0, yb + 0.2)
-    top.shapes(LAYER["m3text"]).insert(pya.DText(net, BUS_X[0] + 0.5, yb))
+    if net[0] == "g":
+        x1, x2 = min(DROP_X[net]) - 0.25, max(DROP_X[net]) + 0.25
+    else:
+        x1, x2 = BUS_X[0], X_STRAP + 0.5 if net == "vssa" else BUS_X[1]
+    box("m3", x1, yb - 0.2, x2, yb + 0.2)
+    box("m3pin", x1, yb - 0.2, x1 + 1.0, yb + 0.2)
+    top.shapes(LAYER["m3text"]).insert(pya.DText(net, x1 + 0.5, yb))
 
 os.makedirs(os.path.dirname(OUT), exist_ok=True)
 ly.write(OUT)
