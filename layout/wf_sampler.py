@@ -304,6 +304,9 @@ for k in range(SETS):
         xd = SHORT_DROP[plate]
         lx = nmos(xd - 0.66, w, False, side)
         gate_down(lx, f"bi{window}", side)
+        # the same drop, open at its top, in the N block: the gate drop alone gave sump 1.2 fF more
+        # from each bi line than sumn, 2 fC of offset a window
+        drop(xd, Y_DEV - 0.73, f"bi{window}", mirror)
         xl = strip_up(lx, "L", w, Y_JOG, side)
         strip_up(lx, "R", w, Y_STACK_PLATE, side)
         m3_jog(x_plate, xl, Y_JOG, side)
