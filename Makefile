@@ -23,8 +23,8 @@ pytest:
 rtl-bench:
 	bash rtl/run_bench.sh
 
-# the pending list is printed whatever the verdict
-signoff: rtl
+# the pending list is printed whatever the verdict; the models configuration simulates the drawn array
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
 
 pending:

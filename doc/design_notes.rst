@@ -251,3 +251,68 @@ Without mismatch the taps bench reads 81.1 dB of alias rejection at tt, 77.9 dB 
 The error falls to 3e-4 at ff and 27 C, so it grows with temperature. Neither an ideal vcmi nor
 0.2 um long bottom-plate, dump or input switches moved it. We have not found its cause. It
 costs ff_hot about 2 dB of the mismatch run's margin, and it stands in signoff/pending.
+
+b1 wiring load in the drawn array
+---------------------------------
+
+The first drawn array ran the b1 TopMetal2 track of each set over the whole lower half of its
+column. Its wiring to the u1 plate came out at 1.79 to 2.00 fF in Magic's extraction, against
+3.88 to 4.05 fF for the three units of b3, so the outer taps read high against the inner ones. We
+moved the b1 unit to the bottom row and stopped its track there, which gives 1.50 to 1.70 fF. The
+outer taps still read 0.15% high (inner to outer 2.995 in the array taps bench at tt, extracted
+layout, no mismatch). Both outer taps of a window move alike, which costs little alias rejection.
+
+Bootstrapped gates loaded by the array's buses
+----------------------------------------------
+
+With the extracted array in place of the schematic, the taps bench of the models configuration
+read taps up to 16% off at tt without mismatch, and 29 to 59 dB of alias rejection a window. The
+array taps bench, whose gates come from ideal sources, read 86 dB on the same layout. Every bus
+then ran the array's full width at a 0.8 um pitch, so each bootstrapped gate line carried about
+110 fF, 94 fF of it to its neighbours. A bootstrapped gate floats on its 13.5 um boost capacitor
+(about 270 fF) while it is on, so the input switches lost about a third of their boost. Dropping
+the gate lines' capacitance from the extracted netlist brought the taps back (80.5 dB), and so did
+dropping only their capacitance to ground once the buses were shielded (77 dB), so the load on the
+boost capacitor was the cause and not any one coupling. Bare neighbours also coupled about 47 fF
+from one side alone, for instance sumn to xs1p and inn to vcmi.
+
+Each gate line now spans only its own two switches, with its port there, and carries 19.5 fF.
+A vssa shield runs beside every bus. The bootstrap of each set and side must then sit under its
+own block at the level above. The taps bench then read 74.5 dB at tt without mismatch (extracted
+layout, `signoff sim signoff/watfold.toml taps --corner tt --samples 0`), against 80.8 dB for the
+schematic of the same bench (`--schematic`). The array grew from 94,500 to 108,800 um2.
+
+Offset from the plate-short edges
+---------------------------------
+
+With the extracted array the taps bench read a differential offset of about 0.4 mV a window at
+tt (2 fC), against none for the schematic. Only the P columns hold the shorting switches, and each
+one's bi gate drop ran beside a sump drop, so every bi line reached sump with 1.2 fF more than sumn
+and its 1.7 V edge at the start of each I put its charge on one side alone. Each N block now
+carries the same bi drop, open at its top, which leaves 0.05 fF between the sides, and the offset
+reads 0.03 mV (`signoff sim signoff/watfold.toml taps --corner tt --samples 0`, extracted layout).
+
+Settle bench drift check with the extracted array (open)
+--------------------------------------------------------
+
+The settle bench of the models configuration gives 999 in both modes at tt with the extracted
+array, against 14.3 ns for the schematic in CI. Its output moves by 2.6% of the step over the frame
+before the step, against the bench's 1% limit; the step itself is 0.987 (14 dB) and 0.997 (0 dB)
+of its expected size. The extracted wiring adds 0.7 to 1.1% to each group of units (top plate to
+its own input plate), while the DAC in the bench is still its schematic, so the array's charge
+exceeds the DAC's by about 0.9% a window and the output ramps over the frames that should cancel.
+The bi drop above did not change it. It waits for the drawn DAC, or for less wiring between the
+plates of each unit.
+
+Extracted taps 6 dB short of the schematic (open)
+-------------------------------------------------
+
+Without mismatch at tt the taps bench reads 74.9 dB with the extracted array (after the bi drops
+above) and 80.8 dB with the schematic. The worst window is I3 in 0 dB mode, whose newest outer tap
+(set 3) reads 0.2% above its oldest (set 6). The array taps bench sees a set-to-set spread of 770 ppm in the outer taps and
+a largest tap error of 238 ppm of the tap sum, against the architecture's budget of 1e-4 for the
+systematic extracted error. The N input plates reach their shorting switches on Metal3 lines
+under the array, which couple them to other sets' plates (up to 29 fF) where the P plates see
+1.4 fF. We have not shown that this is the cause. The mismatch run of the same bench at tt
+(20 seeds) reads 62.3 dB at worst and 69.3 dB at the median, against 64.0 and 69.1 dB for the
+schematic in CI.

@@ -14,8 +14,8 @@ Decimation and Gain Control" (sections 3.1 to 3.3) from 1.58 V to 1.2 V (doc/por
 
 The whole modulator is in transistors: every analog block is sg13_lv MOS, cap_cmim and rppd, and
 the sequencer runs in ngspice under d_cosim (Icarus). It converts the 128-sample sine at every
-corner. The model, the logic flow and the drawn array come later, and every row that waits for them
-is open in `signoff/pending`.
+corner. The sampling array is drawn (layout/wf_sampler.py). The model and the logic flow come
+later, and every row that waits for them is open in `signoff/pending`.
 
 ## Top level
 
@@ -35,7 +35,9 @@ The output level is (q0 + q1 + q2 + q3 - 2) / 2 of full scale.
 
 ## Results
 
-All figures are from the schematic, with estimated wire loads and no extracted layout. They come
+The figures of this section are from the schematic, with estimated wire loads and no extracted
+layout. `signoff/watfold.toml` now simulates the extracted sampling array in every bench that holds
+it, and only the taps bench has been run with it so far (next section). They come
 from the run named beside them: `signoff run signoff/watfold.toml` (what CI runs), or one bench at
 one corner with `signoff sim signoff/watfold.toml BENCH --corner CORNER`.
 
@@ -82,6 +84,45 @@ The spectrum of the tt run in both modes is doc/spectrum_tt.png, plotted by
 The power figure counts every supply and reference source of the transistor run over the kept
 record. The sequencer runs in d_cosim, so its own supply current is not in it (review item R9).
 
+## Drawn sampling array
+
+`layout/wf_sampler.py` places the 240 cap_cmim units, a ring of dummies and the 144 switches from
+the kit's PCells and writes build/gds/wf_sampler.gds (`make layout`). Each set and side owns two
+columns of ten units; the N columns mirror the P columns about the array's centre line, so the
+differential groups of every set share one x centroid. A vssa shield runs beside every bus, and each
+bootstrapped gate port sits at its own two switches (see the design notes). doc/wf_sampler_layout.png
+is plotted from the GDS by `layout/plot_layout.py` (`make layout-png`).
+
+`signoff run signoff/sampler.toml` judges the array alone: KLayout DRC, LVS and capacitance
+extraction, the alias_rejection row from the array taps bench (ideal gates, an ideal virtual ground)
+at 20 seeds a corner, and a layout fault.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| DRC violations | 0 | | |
+| LVS | 384 devices and 32 ports match | | |
+| wiring capacitance (fF), area (um2) | 6501, 108,810 | | |
+| alias rejection, worst of 20 seeds (dB) | 63.49 | 63.45 | 63.53 |
+| alias rejection, median and span of 20 seeds (dB) | 70.8, 63.5 to 78.7 | 70.9, 63.5 to 78.1 | 70.9, 63.5 to 78.8 |
+| array taps bench, CPU seconds a seed (median, max) | 26.4, 28.7 | 27.0, 31.5 | 24.0, 30.7 |
+| fault unit_on_wrong_track | caught by LVS | | |
+
+With the extracted array in the models configuration, the taps bench (OTA1, Cint1 and the real
+bootstrap and booster cells) reads, at tt:
+
+| Taps bench at tt | extracted array | schematic |
+|---|---|---|
+| alias rejection without mismatch (dB) | 74.9 | 80.8 |
+| alias rejection, worst of 20 seeds (dB) | 62.3 | 64.0 (CI run above) |
+| alias rejection, median of 20 seeds (dB) | 69.3 | 69.1 (CI run above) |
+| CPU seconds a seed (median, max) | 80, 128 | 61 without mismatch |
+
+The figures without mismatch come from `signoff sim signoff/watfold.toml taps --corner tt
+--samples 0`, with `--schematic` for the schematic, and the seeds from the same command without
+`--samples`. ss_cold and ff_hot have not been run with the extracted array yet. The settle bench
+with the extracted array gives 999 at tt, because its drift check fails (design notes and
+`signoff/pending`); the modulator and startup benches have not been run with it.
+
 ## Sign-off
 
 `signoff` is a required tool: the project's sign-off, installed with the machine image. Only a
@@ -95,9 +136,12 @@ the pending list, which `make test` prints at the end.
 | `make test` | what CI runs: pytest, the RTL bench, then `signoff run signoff/watfold.toml` whole, and the pending list |
 | `make sim` | the whole modulator at typical in both modes, then its spectrum plot doc/spectrum_tt.png |
 | `make ron` | switch on-resistance of every class at every corner |
+| `make layout` | the sampling array's GDS, build/gds/wf_sampler.gds, from layout/wf_sampler.py in KLayout |
+| `make layout-png` | doc/wf_sampler_layout.png from that GDS |
 
-Tools: ngspice 45 with the kit's OSDI models and d_cosim, Icarus Verilog 13, Python 3.11 with numpy
-and pytest, and matplotlib for `make sim`'s plot. `.ci/run` installs make, patch, numpy and pytest
+Tools: ngspice 45 with the kit's OSDI models and d_cosim, Icarus Verilog 13, KLayout with the kit's
+PCells, Python 3.11 with numpy and pytest, and matplotlib for `make sim`'s and `make layout-png`'s
+plots. `.ci/run` installs make, patch, numpy and pytest
 and checks that the other tools are present.
 
 ## CPU time
@@ -130,9 +174,10 @@ SIGNOFF OPEN) took 43 min 21 s of wall time and 327 CPU minutes on this 8-core m
 | Folder | Content |
 |---|---|
 | spice/ | one leaf block a file, and the upper levels wf_int1, wf_int2, wf_flash, wf_timing, wf_modulator |
+| layout/ | the sampling array's layout script and its plot |
 | benches/ | ngspice decks, and the command benches modulator.py and startup.py with their runner decks.py |
 | rtl/ | sequencer SystemVerilog, its d_cosim wrapper, Icarus benches, Makefile |
 | watfold/ | measurement package (numpy) |
 | tests/ | pytest tests, tests/cases (inputs written by tests/cases/make_cases.py), tests/faults |
 | signoff/ | configuration, locked limits, pending list |
-| doc/ | design review, design notes, porting note, spectrum plot |
+| doc/ | design review, design notes, porting note, spectrum plot, layout plot |
