@@ -1,15 +1,18 @@
 .subckt wf_bias vdda vssa vddd vssd vcm vcmi vboost vcmo pbias pcas ncas nbias
 
 * CONSTANT-GM CORE
-* 5 uA a branch; XMNk at four times the width of XMNd sets gm through the rppd
-XMPm nbias pbias vdda vdda sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNd nbias nbias vssa vssa sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 5 uA a branch in weak inversion; XMNk at eight times XMNd sets nVT ln 8 across XRc
+* rsil rises about 3100 ppm/K, close to VT, so the unit current holds over temperature
+XMPm ncore pbias vdda vdda sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNd ncore ncore vssa vssa sg13_lv_nmos w=20u l=0.5u ng=4 ad=6.8p as=6.8p pd=40.7u ps=40.7u
 XMPd pbias pbias vdda vdda sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNk1 pbias nbias core vssa sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNk2 pbias nbias core vssa sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNk3 pbias nbias core vssa sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMNk4 pbias nbias core vssa sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XRc core vssa vssa rppd w=1u l=54u
+XMNk pbias ncore core vssa sg13_lv_nmos w=160u l=0.5u ng=32 ad=54.4p as=54.4p pd=320.7u ps=320.7u
+XRc core vssa vssa rsil w=0.5u l=1000u
+
+* UNIT DIODE
+* mirrors of nbias keep the 1 um by 0.3 um unit of the OTA sinks and the flash
+XMPu nbias pbias vdda vdda sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMNu nbias nbias vssa vssa sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * START-UP
 * XMPs is a 1 uA leaker that holds XMNs on until nbias rises; XMNs then pulls pbias down

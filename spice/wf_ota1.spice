@@ -2,27 +2,27 @@
 
 * INPUT PAIR
 * wide and short for gm/Id near 20 at 1.5 uA/um, wells on the tail node
-XMt tail pbias vdda vdda sg13_lv_pmos w=150u l=0.3u ng=15 ad=51p as=51p pd=300.7u ps=300.7u
+XMt tail pbias vdda vdda sg13_lv_pmos w=108u l=0.3u ng=12 ad=36.72p as=36.72p pd=216.7u ps=216.7u
 XMip foldn inp tail tail sg13_lv_pmos w=260u l=0.15u ng=26 ad=88.4p as=88.4p pd=520.7u ps=520.7u
 XMin foldp inn tail tail sg13_lv_pmos w=260u l=0.15u ng=26 ad=88.4p as=88.4p pd=520.7u ps=520.7u
 
 * FOLDING SINKS
 * about a quarter on nbias and the rest on the CMFB node, so the output common mode sits within
 * 15 mV of vcmo at every corner
-XMsbp foldp nbias vssa vssa sg13_lv_nmos w=14u l=0.3u ng=2 ad=4.76p as=4.76p pd=28.68u ps=28.68u
-XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=43u l=0.3u ng=4 ad=14.62p as=14.62p pd=86.68u ps=86.68u
-XMsbn foldn nbias vssa vssa sg13_lv_nmos w=14u l=0.3u ng=2 ad=4.76p as=4.76p pd=28.68u ps=28.68u
-XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=43u l=0.3u ng=4 ad=14.62p as=14.62p pd=86.68u ps=86.68u
+XMsbp foldp nbias vssa vssa sg13_lv_nmos w=16u l=0.3u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=47u l=0.3u ng=4 ad=15.98p as=15.98p pd=94.68u ps=94.68u
+XMsbn foldn nbias vssa vssa sg13_lv_nmos w=16u l=0.3u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u
+XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=47u l=0.3u ng=4 ad=15.98p as=15.98p pd=94.68u ps=94.68u
 
 * CASCODES
-XMncp outp ncas foldp vssa sg13_lv_nmos w=40u l=0.15u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-XMncn outn ncas foldn vssa sg13_lv_nmos w=40u l=0.15u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-XMpcp outp pcas topp vdda sg13_lv_pmos w=54u l=0.15u ng=5 ad=18.36p as=18.36p pd=108.7u ps=108.7u
-XMpcn outn pcas topn vdda sg13_lv_pmos w=54u l=0.15u ng=5 ad=18.36p as=18.36p pd=108.7u ps=108.7u
+XMncp outp ncas foldp vssa sg13_lv_nmos w=96u l=0.15u ng=8 ad=32.64p as=32.64p pd=192.7u ps=192.7u
+XMncn outn ncas foldn vssa sg13_lv_nmos w=96u l=0.15u ng=8 ad=32.64p as=32.64p pd=192.7u ps=192.7u
+XMpcp outp pcas topp vdda sg13_lv_pmos w=115u l=0.15u ng=10 ad=39.1p as=39.1p pd=230.7u ps=230.7u
+XMpcn outn pcas topn vdda sg13_lv_pmos w=115u l=0.15u ng=10 ad=39.1p as=39.1p pd=230.7u ps=230.7u
 
 * TOP SOURCES
-XMpp topp pbias vdda vdda sg13_lv_pmos w=28u l=0.3u ng=3 ad=9.52p as=9.52p pd=56.68u ps=56.68u
-XMpn topn pbias vdda vdda sg13_lv_pmos w=28u l=0.3u ng=3 ad=9.52p as=9.52p pd=56.68u ps=56.68u
+XMpp topp pbias vdda vdda sg13_lv_pmos w=60u l=0.3u ng=6 ad=20.4p as=20.4p pd=120.7u ps=120.7u
+XMpn topn pbias vdda vdda sg13_lv_pmos w=60u l=0.3u ng=6 ad=20.4p as=20.4p pd=120.7u ps=120.7u
 
 * SWITCHED-CAPACITOR CMFB
 * reference caps charge to vcmo minus nbias in G and join the sense caps in I

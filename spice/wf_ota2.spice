@@ -2,27 +2,27 @@
 
 * INPUT PAIR
 * wide and short for gm/Id near 20 at 1.5 uA/um, wells on the tail node
-XMt tail pbias vdda vdda sg13_lv_pmos w=37.5u l=0.3u ng=4 ad=12.75p as=12.75p pd=75.68u ps=75.68u
+XMt tail pbias vdda vdda sg13_lv_pmos w=28u l=0.3u ng=4 ad=9.52p as=9.52p pd=56.68u ps=56.68u
 XMip foldn inp tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=130.7u ps=130.7u
 XMin foldp inn tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=130.7u ps=130.7u
 
 * FOLDING SINKS
 * about a quarter on nbias and the rest on the CMFB node, so the output common mode sits within
 * 15 mV of vcmo at every corner
-XMsbp foldp nbias vssa vssa sg13_lv_nmos w=3.5u l=0.3u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
-XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=12u l=0.3u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-XMsbn foldn nbias vssa vssa sg13_lv_nmos w=3.5u l=0.3u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
-XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=12u l=0.3u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+XMsbp foldp nbias vssa vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=14.5u l=0.3u ng=2 ad=4.93p as=4.93p pd=29.68u ps=29.68u
+XMsbn foldn nbias vssa vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=14.5u l=0.3u ng=2 ad=4.93p as=4.93p pd=29.68u ps=29.68u
 
 * CASCODES
-XMncp outp ncas foldp vssa sg13_lv_nmos w=10u l=0.15u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMncn outn ncas foldn vssa sg13_lv_nmos w=10u l=0.15u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-XMpcp outp pcas topp vdda sg13_lv_pmos w=13.5u l=0.15u ng=1 ad=4.59p as=4.59p pd=27.68u ps=27.68u
-XMpcn outn pcas topn vdda sg13_lv_pmos w=13.5u l=0.15u ng=1 ad=4.59p as=4.59p pd=27.68u ps=27.68u
+XMncp outp ncas foldp vssa sg13_lv_nmos w=22u l=0.15u ng=2 ad=7.48p as=7.48p pd=44.68u ps=44.68u
+XMncn outn ncas foldn vssa sg13_lv_nmos w=22u l=0.15u ng=2 ad=7.48p as=7.48p pd=44.68u ps=44.68u
+XMpcp outp pcas topp vdda sg13_lv_pmos w=30u l=0.15u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
+XMpcn outn pcas topn vdda sg13_lv_pmos w=30u l=0.15u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
 
 * TOP SOURCES
-XMpp topp pbias vdda vdda sg13_lv_pmos w=7u l=0.3u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
-XMpn topn pbias vdda vdda sg13_lv_pmos w=7u l=0.3u ng=1 ad=2.38p as=2.38p pd=14.68u ps=14.68u
+XMpp topp pbias vdda vdda sg13_lv_pmos w=15u l=0.3u ng=2 ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XMpn topn pbias vdda vdda sg13_lv_pmos w=15u l=0.3u ng=2 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 
 * SWITCHED-CAPACITOR CMFB
 * reference caps charge to vcmo minus nbias in G and join the sense caps in I
