@@ -7,7 +7,7 @@ XMip foldn inp tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=13
 XMin foldp inn tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=130.7u ps=130.7u
 
 * FOLDING SINKS
-* about a quarter on nbias and the rest on the CMFB node, so the output common mode sits within
+* about a fifth on nbias and the rest on the CMFB node, so the output common mode sits within
 * 15 mV of vcmo at every corner
 XMsbp foldp nbias vssa vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=14.5u l=0.3u ng=2 ad=4.93p as=4.93p pd=29.68u ps=29.68u
@@ -21,6 +21,7 @@ XMpcp outp pcas topp vdda sg13_lv_pmos w=30u l=0.15u ng=3 ad=10.2p as=10.2p pd=6
 XMpcn outn pcas topn vdda sg13_lv_pmos w=30u l=0.15u ng=3 ad=10.2p as=10.2p pd=60.68u ps=60.68u
 
 * TOP SOURCES
+* about an input device's current, so a full-scale step never cuts off a cascode
 XMpp topp pbias vdda vdda sg13_lv_pmos w=15u l=0.3u ng=2 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 XMpn topn pbias vdda vdda sg13_lv_pmos w=15u l=0.3u ng=2 ad=5.1p as=5.1p pd=30.68u ps=30.68u
 
