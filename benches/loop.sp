@@ -186,6 +186,8 @@ rh1_c h1_c xota1_c.ctrl 20Meg
 vh2_c h2_c 0 0.4
 rh2_c h2_c xota2_c.ctrl 20Meg
 
+.csparam vtop={vdd - 0.05}
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -197,15 +199,89 @@ alter @r.xota1_c.rctrl[resistance]=1e12
 alter @r.xota2_c.rctrl[resistance]=1e12
 
 * CMFB OPERATING POINT
-* bisection on every holding source at once; each error falls as its source rises
-* start within 0.2 to 0.7 V, where the CMFB node sits at every corner: from a wider start the first
-* operating points at ss_cold land in a state with the folding nodes collapsed
+* Each error falls as its source rises. The bracket starts at 0.2 to 0.7 V, because from a wider
+* start the first operating points at ss_cold land in a state with the folding nodes collapsed. An
+* end whose error has the wrong sign then steps outward by 0.1 V, up to 0.05 V from either rail, so
+* the bracket holds the node wherever the circuit puts it. A loop left without a bracket fails the
+* search check below. Every vector the search keeps is made before the first op, because each op
+* opens a new plot and only those made before it stay in reach.
 set sets = ( a b c )
 set loops = ( "1_a" "2_a" "1_b" "2_b" "1_c" "2_c" )
 foreach k $loops
   let lo{$k} = 0.2
   let hi{$k} = 0.7
+  let inlo{$k} = 0
+  let inhi{$k} = 0
+  let mid{$k} = 0
 end
+let edge = 0
+let nin = 0
+let ok_br = 1
+let n = 0
+while n < 11
+  foreach k $loops
+    let tmp = lo{$k}
+    alter vh{$k} dc = $&tmp
+  end
+  op
+  foreach s $sets
+    let ref1_$s = v(vcmo_$s) - v(nbias_$s)
+    let ref2_$s = ref1_$s
+  end
+  foreach k $loops
+    let tmp = (v(op{$k}) + v(on{$k}))/2 - v(xota{$k}.ctrl) - ref{$k}
+    let edge = lo{$k}
+    if tmp > 0
+      let inlo{$k} = 1
+    else
+      if edge > 0.05
+        let hi{$k} = edge
+        let lo{$k} = max(edge - 0.1, 0.05)
+      end
+    end
+  end
+  foreach k $loops
+    let tmp = hi{$k}
+    alter vh{$k} dc = $&tmp
+  end
+  op
+  foreach s $sets
+    let ref1_$s = v(vcmo_$s) - v(nbias_$s)
+    let ref2_$s = ref1_$s
+  end
+  foreach k $loops
+    let tmp = (v(op{$k}) + v(on{$k}))/2 - v(xota{$k}.ctrl) - ref{$k}
+    let edge = hi{$k}
+    if tmp < 0
+      let inhi{$k} = 1
+    else
+      if edge < vtop
+        let lo{$k} = edge
+        let hi{$k} = min(edge + 0.1, vtop)
+      end
+    end
+  end
+  let nin = 0
+  foreach k $loops
+    let nin = nin + inlo{$k}*inhi{$k}
+  end
+  if nin = 6
+    break
+  end
+  let n = n + 1
+end
+foreach k $loops
+  let tmp = lo{$k}
+  echo "cmfb_bracket_lo_ota{$k}_v = $&tmp"
+  let tmp = hi{$k}
+  echo "cmfb_bracket_hi_ota{$k}_v = $&tmp"
+  let tmp = inlo{$k}*inhi{$k}
+  if tmp = 0
+    let ok_br = 0
+  end
+end
+
+* bisection on every holding source at once
 let n = 0
 while n < 18
   foreach k $loops
@@ -229,8 +305,10 @@ while n < 18
   end
   let n = n + 1
 end
-let ok_op = 1
+let ok_op = ok_br
 foreach k $loops
+  let tmp = mid{$k}
+  echo "cmfb_node_ota{$k}_v = $&tmp"
   let tmp = (v(op{$k}) + v(on{$k}))/2
   echo "out_cm_ota{$k}_v = $&tmp"
   let tmp = 1e3*err{$k}
@@ -240,6 +318,10 @@ foreach k $loops
   end
 end
 foreach s $sets
+  let tmp = 1e3*((v(op1_$s) + v(on1_$s))/2 - v(vcmo_$s))
+  echo "out_cm_from_vcmo_ota1_{$s}_mv = $&tmp"
+  let tmp = 1e3*((v(op2_$s) + v(on2_$s))/2 - v(vcmo_$s))
+  echo "out_cm_from_vcmo_ota2_{$s}_mv = $&tmp"
   let tmp = (v(s1p_$s) + v(s1n_$s))/2
   echo "sum_cm_ota1_{$s}_v = $&tmp"
   let tmp = (v(s2p_$s) + v(s2n_$s))/2
