@@ -242,7 +242,8 @@ echo "cmfb_search_error_mv = $&tmp"
 * before the step, the differential output sat within 5% of the step from zero and moved less than
 * 1% of the step over the frame before it, the step has the sign and 0.97 to 1.0 of the size that
 * the capacitor ratio gives, and the held window ends settled (less than 0.05% of the step in its
-* last 10 ns). Settling is counted from the opening edge of the step window.
+* last 10 ns). Settling is counted from the opening edge of the step window. The output common
+* mode also prints as its mean offset from vcmo over the two loop cycles before the step.
 foreach mode 1 0
   alterparam hgmode = $mode
   alterparam hold1 = $mid1
@@ -264,6 +265,8 @@ foreach mode 1 0
   meas tran cm_earlier_mode{$mode} find ocm at=$&tc2
   meas tran held_mode{$mode} find vod at=$&te1
   meas tran final_mode{$mode} find vod at=$&te2
+  let ocmoff = ocm - v(vcmo)
+  meas tran cm_off_mode{$mode} avg ocmoff from=$&tc2 to=$&tb
   let before = before_mode{$mode}
   let final = final_mode{$mode}
   let step = final - before
@@ -294,6 +297,8 @@ foreach mode 1 0
   echo "step_ratio_{$name} = $&ratio"
   echo "out_cm_{$name}_v = $&cmout"
   echo "out_cm_drift_{$name}_mv = $&cmdrift"
+  let tmp = 1e3*cm_off_mode{$mode}
+  echo "out_cm_from_vcmo_{$name}_mv = $&tmp"
   echo "settle_{$name}_ns = $&settle"
   echo "tau_{$name}_ns = $&tau"
   set settle{$mode} = "$&settle"
