@@ -1,19 +1,20 @@
 .subckt wf_ota1 vdda vssa inp inn outp outn vcmo pbias pcas ncas nbias bga bia
 
 * INPUT PAIR
-* 0.57 uA/um for gm/Id near 23 at tt; the tail carries two thirds of its old share
-* so the top sources can match the input devices within 1.35 mW
+* 0.57 uA/um for gm/Id near 22 at tt; the tail carries two thirds of its old share
+* so the top sources can match the input devices at 1.45 mW at tt
 XMt tail pbias vdda vdda sg13_lv_pmos w=116u l=0.3u ng=12 ad=39.44p as=39.44p pd=232.7u ps=232.7u
 XMip foldn inp tail tail sg13_lv_pmos w=520u l=0.15u ng=52 ad=176.8p as=176.8p pd=1041u ps=1041u
 XMin foldp inn tail tail sg13_lv_pmos w=520u l=0.15u ng=52 ad=176.8p as=176.8p pd=1041u ps=1041u
 
 * FOLDING SINKS
-* a tenth on nbias and the rest on the CMFB node; the wide and the 1 um unit devices
-* mirror differently at each corner, and the large CMFB share keeps that offset small
+* a tenth of the current on nbias and the rest on the CMFB node; the wide and the 1 um unit
+* devices mirror differently at each corner, and the large CMFB share keeps that offset small
+* 63 um puts the CMFB node at nbias at tt, so the output common mode spreads evenly about vcmo
 XMsbp foldp nbias vssa vssa sg13_lv_nmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=70u l=0.3u ng=8 ad=23.8p as=23.8p pd=140.7u ps=140.7u
+XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=63u l=0.3u ng=7 ad=21.42p as=21.42p pd=126.7u ps=126.7u
 XMsbn foldn nbias vssa vssa sg13_lv_nmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=70u l=0.3u ng=8 ad=23.8p as=23.8p pd=140.7u ps=140.7u
+XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=63u l=0.3u ng=7 ad=21.42p as=21.42p pd=126.7u ps=126.7u
 
 * CASCODES
 * widened with their current to keep the density of the ncas and pcas diodes
