@@ -1,7 +1,7 @@
 .subckt wf_bias vdda vssa vddd vssd vcm vcmi vboost vcmo pbias pcas ncas nbias
 
 * CONSTANT-GM CORE
-* 5 uA a branch in weak inversion; XMNk at eight times XMNd sets nVT ln 8 across XRc
+* about 5.7 uA a branch at tt in weak inversion; XMNk at eight times XMNd sets nVT ln 8 across XRc
 * rsil rises about 3100 ppm/K, close to VT, so the unit current holds over temperature
 XMPm ncore pbias vdda vdda sg13_lv_pmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMNd ncore ncore vssa vssa sg13_lv_nmos w=20u l=0.5u ng=4 ad=6.8p as=6.8p pd=40.7u ps=40.7u

@@ -1,7 +1,7 @@
 .subckt wf_ota2 vdda vssa inp inn outp outn vcmo pbias pcas ncas nbias bga bia
 
 * INPUT PAIR
-* wide and short for gm/Id near 20 at 1.5 uA/um, wells on the tail node
+* wide and short for gm/Id near 19 at 1.1 uA/um, wells on the tail node
 XMt tail pbias vdda vdda sg13_lv_pmos w=28u l=0.3u ng=4 ad=9.52p as=9.52p pd=56.68u ps=56.68u
 XMip foldn inp tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=130.7u ps=130.7u
 XMin foldp inn tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=130.7u ps=130.7u
