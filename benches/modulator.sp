@@ -45,26 +45,27 @@ Xdut vdda 0 vddd 0 inp inn vcm vrefp vrefn clk75 rst_n gain_hi q0 q1 q2 q3 wf_mo
 * START NEAR THE OPERATING POINT
 * The summing and CMFB nodes have no DC path while the switches are open, so the operating point
 * does not converge. The run starts from these typical values instead and settles in 16 outputs.
+* Values are the operating point of the loop bench at tt in G, with its CMFB nodes searched.
 .ic v(vdda)={vdd} v(vddd)={vddd} v(vcm)={vcm} v(vrefp)={vrefp} v(vrefn)={vrefn}
 .ic v(inp)={vcm} v(inn)={vcm}
-.ic v(xdut.vcmi)=0.259 v(xdut.vboost)=1.097 v(xdut.vcmo)=0.5596 v(xdut.nbias)=0.4231
-.ic v(xdut.pbias)=0.627 v(xdut.pcas)=0.3837 v(xdut.ncas)=0.7233
-.ic v(xdut.xbias.cmiref)=0.2766 v(xdut.xbias.fgate)=0.8138 v(xdut.xbias.fdrain)=0.45
-.ic v(xdut.xbias.pgate)=0.673 v(xdut.xbias.lmir)=0.70 v(xdut.xbias.lfb)=0.598
-.ic v(xdut.xbias.core)=0.080 v(xdut.xbias.ncasd)=0.479 v(xdut.xbias.pcasd)=0.720
-.ic v(xdut.xbias.ltail)=0.278
-.ic v(xdut.sump)=0.259 v(xdut.sumn)=0.259 v(xdut.y1p)=0.56 v(xdut.y1n)=0.56
-.ic v(xdut.xint1.xota.ctrl)=0.44 v(xdut.xint1.xota.tail)=0.79
-.ic v(xdut.xint1.xota.foldp)=0.258 v(xdut.xint1.xota.foldn)=0.258
-.ic v(xdut.xint1.xota.topp)=0.908 v(xdut.xint1.xota.topn)=0.908
-.ic v(xdut.xint1.xota.rtp)=0.5596 v(xdut.xint1.xota.rtn)=0.5596
-.ic v(xdut.xint1.xota.rbp)=0.4231 v(xdut.xint1.xota.rbn)=0.4231
-.ic v(xdut.xint2.sump)=0.259 v(xdut.xint2.sumn)=0.259 v(xdut.y2p)=0.56 v(xdut.y2n)=0.56
-.ic v(xdut.xint2.xota.ctrl)=0.455 v(xdut.xint2.xota.tail)=0.80
-.ic v(xdut.xint2.xota.foldp)=0.259 v(xdut.xint2.xota.foldn)=0.259
-.ic v(xdut.xint2.xota.topp)=0.91 v(xdut.xint2.xota.topn)=0.91
-.ic v(xdut.xint2.xota.rtp)=0.5596 v(xdut.xint2.xota.rtn)=0.5596
-.ic v(xdut.xint2.xota.rbp)=0.4231 v(xdut.xint2.xota.rbn)=0.4231
+.ic v(xdut.vcmi)=0.258 v(xdut.vboost)=1.104 v(xdut.vcmo)=0.5592 v(xdut.nbias)=0.4220
+.ic v(xdut.pbias)=0.624 v(xdut.pcas)=0.3847 v(xdut.ncas)=0.7187
+.ic v(xdut.xbias.cmiref)=0.2753 v(xdut.xbias.fgate)=0.8114 v(xdut.xbias.fdrain)=0.4485
+.ic v(xdut.xbias.pgate)=0.7384 v(xdut.xbias.lmir)=0.7006 v(xdut.xbias.lfb)=0.6022
+.ic v(xdut.xbias.ncore)=0.2414 v(xdut.xbias.core)=0.0762 v(xdut.xbias.ncasd)=0.4784
+.ic v(xdut.xbias.pcasd)=0.7164 v(xdut.xbias.ltail)=0.2813
+.ic v(xdut.sump)=0.258 v(xdut.sumn)=0.258 v(xdut.y1p)=0.5592 v(xdut.y1n)=0.5592
+.ic v(xdut.xint1.xota.ctrl)=0.4221 v(xdut.xint1.xota.tail)=0.6606
+.ic v(xdut.xint1.xota.foldp)=0.2756 v(xdut.xint1.xota.foldn)=0.2756
+.ic v(xdut.xint1.xota.topp)=0.9127 v(xdut.xint1.xota.topn)=0.9127
+.ic v(xdut.xint1.xota.rtp)=0.5592 v(xdut.xint1.xota.rtn)=0.5592
+.ic v(xdut.xint1.xota.rbp)=0.4220 v(xdut.xint1.xota.rbn)=0.4220
+.ic v(xdut.xint2.sump)=0.258 v(xdut.xint2.sumn)=0.258 v(xdut.y2p)=0.5605 v(xdut.y2n)=0.5605
+.ic v(xdut.xint2.xota.ctrl)=0.4235 v(xdut.xint2.xota.tail)=0.6911
+.ic v(xdut.xint2.xota.foldp)=0.2676 v(xdut.xint2.xota.foldn)=0.2676
+.ic v(xdut.xint2.xota.topp)=0.9105 v(xdut.xint2.xota.topn)=0.9105
+.ic v(xdut.xint2.xota.rtp)=0.5592 v(xdut.xint2.xota.rtn)=0.5592
+.ic v(xdut.xint2.xota.rbp)=0.4220 v(xdut.xint2.xota.rbn)=0.4220
 
 * xtrtol keeps the usual truncation tolerance; d_cosim would otherwise cut it to 1
 .options method=gear reltol=2e-3 klu xtrtol=7
