@@ -33,14 +33,15 @@ Loop bench common mode wrong at ff_hot
 Junction leakage at 85 C through the 1 Gohm DC path of the loop bench offset the CMFB node. The
 path is now 10 Mohm.
 
-OTA1 settling at ss_cold (open)
--------------------------------
+OTA1 settling at ss_cold
+------------------------
 
 The first settle bench read 24.9 ns at ss_cold against 18 ns (tau 3.4 ns), with capacitor loads
 in place of the array. The settle bench with the whole array and the real phase order reads
 22.1 ns in 14 dB mode (tau 2.86 ns) in the CI run. The constant-gm core runs near weak inversion, so its current falls to 0.55 of tt at -40 C and the unity-gain frequency drops
 from 81 to 60 MHz. Candidate fixes are a core in stronger inversion, a tail current that rises at
-cold, and smaller CMFB sense caps (0.3 pF a side now). None is applied yet.
+cold, and smaller CMFB sense caps (0.3 pF a side now). The rework in "OTA slewing and bias spread"
+below closes it.
 
 OTA gain near 40 dB (open)
 --------------------------
@@ -157,7 +158,7 @@ against 1.076 V at its operating point. The largest gate-oxide voltage at ff_hot
 committed bench.
 
 Output common mode off vcmo
---------------------------
+---------------------------
 
 The startup bench at tt read the second integrator's output common mode 35 mV above vcmo. The SC
 CMFB has no gain on the offset between the CMFB node and nbias, and with half the sink width on
@@ -251,3 +252,74 @@ Without mismatch the taps bench reads 81.1 dB of alias rejection at tt, 77.9 dB 
 The error falls to 3e-4 at ff and 27 C, so it grows with temperature. Neither an ideal vcmi nor
 0.2 um long bottom-plate, dump or input switches moved it. We have not found its cause. It
 costs ff_hot about 2 dB of the mismatch run's margin, and it stands in signoff/pending.
+
+OTA slewing and bias spread
+---------------------------
+
+OTA1 slewed and recovered for most of its window at ss_cold (review items V9 and V10): the top
+sources carried a third of an input device's current, so a full-scale step cut off the NMOS
+cascode, and the constant-gm unit current moved -45% and +59% from tt. We moved the tail current
+into the cascode branches and rebuilt the bias core.
+
+- Top sources now carry 1.04 (OTA1, 65 units) and 1.00 (OTA2, 15 units) times an input
+  device's current at tt, with the tails cut from 150 to 116 and from 37.5 to 28 units.
+- The OTA1 input pair is 520 um a side at 0.57 uA/um (gm/Id 22), and its CMFB sense caps
+  shrank from 14 to 10 um.
+- The core resistor is rsil, whose rise with temperature follows VT, with XMNk at eight times
+  XMNd in weak inversion and a separate 1 um unit diode for the mirrors. The unit current of the
+  bias design-value deck reads 3.96, 5.74 and 7.85 uA at ss_cold, tt and ff_hot (-31% and +37%).
+
+Schematic figures from `signoff sim signoff/watfold.toml BENCH --corner C`, with the sink split
+of the next entry (attempt 3):
+
+======== ======= ============================================ =====
+Bench    Corner  Figure                                       CPU s
+======== ======= ============================================ =====
+settle   tt      13.04 ns in 14 dB mode, 6.73 ns in 0 dB mode 106
+settle   ss_cold 16.04 ns, 9.03 ns                            102
+settle   ff_hot  11.18 ns, 5.54 ns                            99
+loop     tt      84.2 deg, gain margin 18.1 dB                40
+loop     ss_cold 80.3 deg, 18.3 dB                            34
+loop     ff_hot  84.8 deg, 17.7 dB                            30
+startup  tt      0.267 us                                     568
+======== ======= ============================================ =====
+
+Settling meets 18 ns at every corner but misses the 15 ns aim at ss_cold in 14 dB mode. At the
+operating point of the loop bench at tt, bias, OTA1 and OTA2 draw 1.56 mA from vdda against
+1.35 mA before, which adds about 0.24 mW. We have not run the whole modulator on this circuit,
+so its power figure is still to come.
+
+Output common mode across corners
+---------------------------------
+
+With 70 um of each OTA1 sink on the CMFB node, OTA1's output common mode sat 17.7 mV below vcmo
+at ss_cold (settle bench, mean over the two loop cycles before the step) and 0.8 mV above at
+ff_hot. The wide sinks and the 1 um unit diode mirror at a ratio that moves with the corner, and
+the SC CMFB has no gain on the resulting offset between the CMFB node and nbias, so we could only
+centre the spread on vcmo. Each attempt changed the CMFB share of each sink.
+
+======= ================== ============================== =================================
+Attempt CMFB share of sink Settle bench, ss_cold / ff_hot Loop bench, ss_cold / tt / ff_hot
+======= ================== ============================== =================================
+1       70 um, 8 fingers   -17.7 / +0.8 mV                -15.4 / -7.3 / -2.5 mV
+2       61.25 um, 7        -9.5 / +14.1 mV                -7.1 / +3.4 / +11.3 mV
+3       63 um, 7           -12.0 / +10.6 mV               -9.8 / +0.1 / +7.7 mV
+======= ================== ============================== =================================
+
+The settle bench columns give the worse of the two gain modes, and the loop bench columns the
+worst of its three copies. With 63 um the CMFB node sits at nbias at tt (0.4221 V against
+0.4220 V), and the settle bench reads within 0.3 mV of vcmo there. OTA2 is unchanged and reads
+-6.7, +1.4 and +7.3 mV in the loop bench. In the startup bench at tt the running modulator
+ends with OTA1 at +2.5 mV and OTA2 at +7.3 mV from vcmo.
+
+Loop bench CMFB search out of its window
+----------------------------------------
+
+At ss with bcs passives, -40 C and 1.08 V the loop bench's CMFB search did not converge, because
+it only searched 0.2 to 0.7 V and printed a phase margin of 0. The search now starts in the same
+window and steps a wrong-signed end outward by 0.1 V, up to 0.05 V from either rail, before it
+bisects. A loop left without a bracket fails the search check. We checked the stepping from
+starts of 0.6 to 0.7 V and 0.2 to 0.3 V at that crossing with development copies of the deck:
+both found the nodes near 0.49 and 0.50 V. With the 63 um sinks the same copy reads a phase
+margin of 77.5 deg there, with the CMFB nodes at 0.50 V and both output common modes 5 to 8 mV
+below vcmo (schematic).
