@@ -161,19 +161,25 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - OTA1 settling is slew- and recovery-limited at ss_cold.
      - Move tail current into the cascode branches within the power budget.
      - settle at every corner; power at tt.
-     - Not done; settling at ss_cold is pending with its figure.
+     - Done: the top sources carry 1.04 times an input device's current at tt. settle reads
+       13.04, 16.04 and 11.18 ns at tt, ss_cold and ff_hot (Design notes, "OTA slewing and bias
+       spread"). Power at tt waits for the whole-modulator run.
    * - V10
      - serious
      - The constant-gm current moves -45% and +59% over the corners.
      - A reference that holds gm and slew at -40 C without the rise at ff_hot.
      - startup and settle at every corner; crossings.
-     - Not done, pending.
+     - Done in part: an rsil core in weak inversion moves the unit current -31% and +37%
+       (3.96, 5.74 and 7.85 uA). startup reads 0.267 us at tt. The crossings are not run,
+       pending.
    * - V11
      - minor
      - The CMFB node must sit off nbias, so the output common mode misses vcmo by up to 51 mV.
      - Split the sinks so the CMFB node sits at nbias at vcmo.
      - startup (output common mode within 20 mV) at every corner.
-     - Done: three quarters of the sinks on the CMFB node (doc/design_notes.rst).
+     - Done: 63 um of each OTA1 sink on the CMFB node puts that node at nbias at tt. The mean
+       output common mode in settle runs from -12.0 to +10.6 mV about vcmo over the corners
+       (Design notes, "Output common mode across corners").
    * - V12
      - serious
      - README figures that no committed run repeats.
