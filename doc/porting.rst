@@ -50,6 +50,6 @@ need its tail source above the 1.08 V supply at ss_cold. The output common mode 
 about 0.56 V, so that the NMOS cascode below and the PMOS cascode above each keep their saturation
 margin at 1.08 V and -40 C, with a swing of about 0.2 V a side. The startup bench holds both
 integrators' output common modes within 20 mV of vcmo at every corner (figures in the README).
-The price of this headroom is speed at the cold corner: the constant-gm bias runs near weak
-inversion, its current falls to 0.55 of tt at -40 C, and OTA1 settling misses the 18 ns row there
-(22.1 ns in the settle bench, schematic).
+The price of this headroom is speed at the cold corner. The bias unit current falls to 0.69 of
+tt at ss_cold, and OTA1 settles in 16.04 ns there against 13.04 ns at tt (settle bench,
+schematic), inside the 18 ns row but above the 15 ns aim.
