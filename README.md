@@ -12,7 +12,7 @@ Decimation and Gain Control" (sections 3.1 to 3.3) from 1.58 V to 1.2 V (doc/por
                 +-------- PHASES (RTL sequencer under d_cosim + wf_phasedrv) <-- clk75, rst_n, gain_hi       +--> DAC1, DAC2
 ```
 
-The whole modulator is in transistors: every analog block is sg13_lv MOS, cap_cmim and rppd, and
+The whole modulator is in transistors: every analog block is sg13_lv MOS, cap_cmim, rppd and rsil, and
 the sequencer runs in ngspice under d_cosim (Icarus). It converts the 128-sample sine at every
 corner. The model, the logic flow and the drawn array come later, and every row that waits for them
 is open in `signoff/pending`.
