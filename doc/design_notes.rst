@@ -282,6 +282,8 @@ loop     tt      84.2 deg, gain margin 18.1 dB                40
 loop     ss_cold 80.3 deg, 18.3 dB                            34
 loop     ff_hot  84.8 deg, 17.7 dB                            30
 startup  tt      0.267 us                                     568
+startup  ss_cold 0.213 us                                     534
+startup  ff_hot  0.293 us                                     575
 ======== ======= ============================================ =====
 
 Settling meets 18 ns at every corner but misses the 15 ns aim at ss_cold in 14 dB mode. At the
@@ -309,8 +311,24 @@ Attempt CMFB share of sink Settle bench, ss_cold / ff_hot Loop bench, ss_cold / 
 The settle bench columns give the worse of the two gain modes, and the loop bench columns the
 worst of its three copies. With 63 um the CMFB node sits at nbias at tt (0.4221 V against
 0.4220 V), and the settle bench reads within 0.3 mV of vcmo there. OTA2 is unchanged and reads
--6.7, +1.4 and +7.3 mV in the loop bench. In the startup bench at tt the running modulator
-ends with OTA1 at +2.5 mV and OTA2 at +7.3 mV from vcmo.
+-6.7, +1.4 and +7.3 mV in the loop bench.
+
+The startup bench runs the whole modulator, where both output common modes sit higher:
+
+======= ============== ==============
+Corner  OTA1 from vcmo OTA2 from vcmo
+======= ============== ==============
+ss_cold -8.3 mV        -3.5 mV
+tt      +2.5 mV        +7.3 mV
+ff_hot  +11.8 mV       +16.2 mV
+======= ============== ==============
+
+OTA2 at ff_hot stays 1.2 mV outside the 15 mV we aim for, inside the row's 20 mV. Widening its
+CMFB sinks from 14.5 to 15.6 um brought it to +7.5 mV there (loop bench -13.3, -6.2 and -1.8 mV
+at ss_cold, tt and ff_hot), but the settle bench at ss_cold then failed its own check in 0 dB
+mode: OTA1's output common mode started 67 mV high and still moved 1.75 mV over the two loop
+cycles before the step, against 1 mV. In that bench the second integrator has no loop and sits
+at about 1.02 V differential, so its state reaches OTA1 through C2. We kept 14.5 um.
 
 Loop bench CMFB search out of its window
 ----------------------------------------

@@ -170,16 +170,17 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - A reference that holds gm and slew at -40 C without the rise at ff_hot.
      - startup and settle at every corner; crossings.
      - Done in part: an rsil core in weak inversion moves the unit current -31% and +37%
-       (3.96, 5.74 and 7.85 uA). startup reads 0.267 us at tt. The crossings are not run,
-       pending.
+       (3.96, 5.74 and 7.85 uA). startup reads 0.213, 0.267 and 0.293 us at ss_cold, tt and
+       ff_hot. The crossings are not run, pending.
    * - V11
      - minor
      - The CMFB node must sit off nbias, so the output common mode misses vcmo by up to 51 mV.
      - Split the sinks so the CMFB node sits at nbias at vcmo.
      - startup (output common mode within 20 mV) at every corner.
      - Done: 63 um of each OTA1 sink on the CMFB node puts that node at nbias at tt. The mean
-       output common mode in settle runs from -12.0 to +10.6 mV about vcmo over the corners
-       (Design notes, "Output common mode across corners").
+       output common mode in settle runs from -12.0 to +10.6 mV about vcmo over the corners,
+       and startup ends with both integrators within 16.2 mV of vcmo at every corner (Design
+       notes, "Output common mode across corners").
    * - V12
      - serious
      - README figures that no committed run repeats.
