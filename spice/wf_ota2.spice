@@ -8,7 +8,7 @@ XMin foldp inn tail tail sg13_lv_pmos w=65u l=0.15u ng=6 ad=22.1p as=22.1p pd=13
 
 * FOLDING SINKS
 * about a fifth on nbias and the rest on the CMFB node, so the output common mode sits within
-* 15 mV of vcmo at every corner
+* 17 mV of vcmo at every corner in the running modulator
 XMsbp foldp nbias vssa vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=14.5u l=0.3u ng=2 ad=4.93p as=4.93p pd=29.68u ps=29.68u
 XMsbn foldn nbias vssa vssa sg13_lv_nmos w=4u l=0.3u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
