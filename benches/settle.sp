@@ -181,8 +181,10 @@ rh2 h2 xota2.ctrl 20Meg
 
 * SECOND INTEGRATOR
 * C2 samples y1 through its boosted switch in G; Cint2 is 2 units a side, the flash 0.5 pF a side
+* Cross DAC2's element 2 and 3 lines: DAC2 then reads code 2 at either DAC1 code, so its charge is
+* zero as when the loop balances y1, and y2 stays in range. Each line keeps its own gate load.
 xst2 vdda 0 outp outn sum2p sum2n vcm vcmi vrefp vrefn ia ga bia bga
-+ a0 a0b b0 b0b a1 a1b b1 b1b a2 a2b b2 b2b a3 a3b b3 b3b wf_stage2
++ a0 a0b b0 b0b a1 a1b b1 b1b b2 b2b a2 a2b b3 b3b a3 a3b wf_stage2
 xota2 vdda 0 sum2p sum2n out2p out2n vcmo pbias pcas ncas nbias bga bia wf_ota2
 xci2pa out2n sum2p cap_cmim w=10u l=10u
 xci2pb out2n sum2p cap_cmim w=10u l=10u
@@ -241,9 +243,10 @@ echo "cmfb_search_error_mv = $&tmp"
 * A mode fails (999) unless the output common mode moved less than 1 mV over the two loop cycles
 * before the step, the differential output sat within 5% of the step from zero and moved less than
 * 1% of the step over the frame before it, the step has the sign and 0.97 to 1.0 of the size that
-* the capacitor ratio gives, and the held window ends settled (less than 0.05% of the step in its
-* last 10 ns). Settling is counted from the opening edge of the step window. The output common
-* mode also prints as its mean offset from vcmo over the two loop cycles before the step.
+* the capacitor ratio gives, the held window ends settled (less than 0.05% of the step in its
+* last 10 ns), and y2 stayed within 0.3 V differential over the frame before the step. Settling
+* is counted from the opening edge of the step window. The output common mode also prints as its
+* mean offset from vcmo over the two loop cycles before the step.
 foreach mode 1 0
   alterparam hgmode = $mode
   alterparam hold1 = $mid1
@@ -266,6 +269,8 @@ foreach mode 1 0
   meas tran held_mode{$mode} find vod at=$&te1
   meas tran final_mode{$mode} find vod at=$&te2
   let ocmoff = ocm - v(vcmo)
+  let vod2 = abs(v(out2p) - v(out2n))
+  meas tran y2_max_mode{$mode} max vod2 from=$&tf1 to=$&tb
   meas tran cm_off_mode{$mode} avg ocmoff from=$&tc2 to=$&tb
   let before = before_mode{$mode}
   let final = final_mode{$mode}
@@ -275,8 +280,12 @@ foreach mode 1 0
   let dmdrift = abs(before - frame_before_mode{$mode})/abs(expected)
   let offset = abs(before)/abs(expected)
   let endslope = abs(final - held_mode{$mode})/abs(expected)
+  let y2max = y2_max_mode{$mode}
   let ok = 1
   if cmdrift > 1 or dmdrift > 1e-2 or offset > 0.05 or ratio < 0.97 or ratio > 1.0 or endslope > 5e-4
+    let ok = 0
+  end
+  if y2max > 0.3
     let ok = 0
   end
   let settle = 999
@@ -297,6 +306,7 @@ foreach mode 1 0
   echo "step_ratio_{$name} = $&ratio"
   echo "out_cm_{$name}_v = $&cmout"
   echo "out_cm_drift_{$name}_mv = $&cmdrift"
+  echo "y2_max_{$name}_v = $&y2max"
   let tmp = 1e3*cm_off_mode{$mode}
   echo "out_cm_from_vcmo_{$name}_mv = $&tmp"
   echo "settle_{$name}_ns = $&settle"

@@ -341,3 +341,43 @@ starts of 0.6 to 0.7 V and 0.2 to 0.3 V at that crossing with development copies
 both found the nodes near 0.49 and 0.50 V. With the 63 um sinks the same copy reads a phase
 margin of 77.5 deg there, with the CMFB nodes at 0.50 V and both output common modes 5 to 8 mV
 below vcmo (schematic).
+
+Second integrator railed in the settle bench
+--------------------------------------------
+
+The settle bench drove DAC2 from DAC1's code lines, and DAC1 holds full code before the step to
+balance the full-scale input. DAC2 then added a full-code charge every cycle with no loop to take
+it back, so y2 sat near 1.09 V differential with OTA2 out of its working range, a state that
+reaches OTA1 through C2. That is not the load OTA1 sees in the running modulator, where the loop
+holds y2 near zero.
+
+The bench now crosses the a and b lines of DAC2's elements 2 and 3, so DAC2 reads code 2 at either
+DAC1 code. Its charge is then zero, C2 only adds twice the small y1 of each cycle, and every code
+line still drives the same gates. A mode now also fails unless y2 stayed within 0.3 V of zero
+(differential) over the frame before the step. Its largest excursion there reads 16 to 53 mV (worse
+mode). With the old wiring and the new check, the bench at tt reads 1.09 V there in both modes and
+fails both (999).
+
+Schematic figures from `signoff sim signoff/watfold.toml settle --corner C -j 1`. The before
+columns at ss_cold and ff_hot come from the bench as it was, rerun here, and repeat the figures of
+"OTA slewing and bias spread" above, which also gives tt. CPU seconds are for the run after the
+change.
+
+======= ============ =========== =========== ========== ========== ====== =====
+Corner  14 dB before 14 dB after 0 dB before 0 dB after Step ratio Max y2 CPU s
+======= ============ =========== =========== ========== ========== ====== =====
+tt      13.04 ns     13.19 ns    6.73 ns     6.78 ns    0.980      38 mV  98
+ss_cold 16.04 ns     16.33 ns    9.03 ns     9.13 ns    0.986      16 mV  92
+ff_hot  11.18 ns     11.01 ns    5.54 ns     5.48 ns    0.973      53 mV  106
+======= ============ =========== =========== ========== ========== ====== =====
+
+The step ratio is the 14 dB mode's, the lower of the two, and at ss_cold and ff_hot it did not move
+with the change. At ff_hot it sits 0.3% above the bench's 0.97 floor. The shortfall of 2.7% matches
+OTA1's open-loop gain of about 40 dB at a feedback factor near 0.4.
+
+Settling still meets 18 ns at every corner, and misses the 15 ns aim at ss_cold by more than
+before. We have not isolated the path by which OTA2's state moves OTA1's settling. OTA2 now works
+through its I phase, and it shares bias lines, vcmi and the supply with OTA1.
+
+OTA1's output common mode over the two loop cycles before the step reads -12.3 mV from vcmo at
+ss_cold and +9.8 mV at ff_hot (worse mode), against -12.0 and +10.6 mV before.
