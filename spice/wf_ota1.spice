@@ -1,34 +1,39 @@
 .subckt wf_ota1 vdda vssa inp inn outp outn vcmo pbias pcas ncas nbias bga bia
 
 * INPUT PAIR
-* wide and short for gm/Id near 20 at 1.5 uA/um, wells on the tail node
-XMt tail pbias vdda vdda sg13_lv_pmos w=150u l=0.3u ng=15 ad=51p as=51p pd=300.7u ps=300.7u
-XMip foldn inp tail tail sg13_lv_pmos w=260u l=0.15u ng=26 ad=88.4p as=88.4p pd=520.7u ps=520.7u
-XMin foldp inn tail tail sg13_lv_pmos w=260u l=0.15u ng=26 ad=88.4p as=88.4p pd=520.7u ps=520.7u
+* 0.57 uA/um for gm/Id near 22 at tt; the tail carries two thirds of its old share
+* so the top sources can match the input devices at 1.45 mW at tt
+XMt tail pbias vdda vdda sg13_lv_pmos w=116u l=0.3u ng=12 ad=39.44p as=39.44p pd=232.7u ps=232.7u
+XMip foldn inp tail tail sg13_lv_pmos w=520u l=0.15u ng=52 ad=176.8p as=176.8p pd=1041u ps=1041u
+XMin foldp inn tail tail sg13_lv_pmos w=520u l=0.15u ng=52 ad=176.8p as=176.8p pd=1041u ps=1041u
 
 * FOLDING SINKS
-* about a quarter on nbias and the rest on the CMFB node, so the output common mode sits within
-* 15 mV of vcmo at every corner
-XMsbp foldp nbias vssa vssa sg13_lv_nmos w=14u l=0.3u ng=2 ad=4.76p as=4.76p pd=28.68u ps=28.68u
-XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=43u l=0.3u ng=4 ad=14.62p as=14.62p pd=86.68u ps=86.68u
-XMsbn foldn nbias vssa vssa sg13_lv_nmos w=14u l=0.3u ng=2 ad=4.76p as=4.76p pd=28.68u ps=28.68u
-XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=43u l=0.3u ng=4 ad=14.62p as=14.62p pd=86.68u ps=86.68u
+* a tenth of the current on nbias and the rest on the CMFB node; the wide and the 1 um unit
+* devices mirror differently at each corner, and the large CMFB share keeps that offset small
+* 63 um puts the CMFB node at nbias at tt, so the output common mode spreads evenly about vcmo
+XMsbp foldp nbias vssa vssa sg13_lv_nmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMscp foldp ctrlg vssa vssa sg13_lv_nmos w=63u l=0.3u ng=7 ad=21.42p as=21.42p pd=126.7u ps=126.7u
+XMsbn foldn nbias vssa vssa sg13_lv_nmos w=8u l=0.3u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+XMscn foldn ctrlg vssa vssa sg13_lv_nmos w=63u l=0.3u ng=7 ad=21.42p as=21.42p pd=126.7u ps=126.7u
 
 * CASCODES
-XMncp outp ncas foldp vssa sg13_lv_nmos w=40u l=0.15u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-XMncn outn ncas foldn vssa sg13_lv_nmos w=40u l=0.15u ng=4 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-XMpcp outp pcas topp vdda sg13_lv_pmos w=54u l=0.15u ng=5 ad=18.36p as=18.36p pd=108.7u ps=108.7u
-XMpcn outn pcas topn vdda sg13_lv_pmos w=54u l=0.15u ng=5 ad=18.36p as=18.36p pd=108.7u ps=108.7u
+* widened with their current to keep the density of the ncas and pcas diodes
+XMncp outp ncas foldp vssa sg13_lv_nmos w=104u l=0.15u ng=8 ad=35.36p as=35.36p pd=208.7u ps=208.7u
+XMncn outn ncas foldn vssa sg13_lv_nmos w=104u l=0.15u ng=8 ad=35.36p as=35.36p pd=208.7u ps=208.7u
+XMpcp outp pcas topp vdda sg13_lv_pmos w=124u l=0.15u ng=10 ad=42.16p as=42.16p pd=248.7u ps=248.7u
+XMpcn outn pcas topn vdda sg13_lv_pmos w=124u l=0.15u ng=10 ad=42.16p as=42.16p pd=248.7u ps=248.7u
 
 * TOP SOURCES
-XMpp topp pbias vdda vdda sg13_lv_pmos w=28u l=0.3u ng=3 ad=9.52p as=9.52p pd=56.68u ps=56.68u
-XMpn topn pbias vdda vdda sg13_lv_pmos w=28u l=0.3u ng=3 ad=9.52p as=9.52p pd=56.68u ps=56.68u
+* 1.03 to 1.05 times an input device's current, so a full-scale step never cuts off a cascode
+XMpp topp pbias vdda vdda sg13_lv_pmos w=65u l=0.3u ng=6 ad=22.1p as=22.1p pd=130.7u ps=130.7u
+XMpn topn pbias vdda vdda sg13_lv_pmos w=65u l=0.3u ng=6 ad=22.1p as=22.1p pd=130.7u ps=130.7u
 
 * SWITCHED-CAPACITOR CMFB
 * reference caps charge to vcmo minus nbias in G and join the sense caps in I
+* sense caps at 10 um keep the output load small
 * every switch is a boosted NMOS because the nodes sit between 0.4 and 0.75 V
-XCsp outp ctrl cap_cmim w=14u l=14u
-XCsn outn ctrl cap_cmim w=14u l=14u
+XCsp outp ctrl cap_cmim w=10u l=10u
+XCsn outn ctrl cap_cmim w=10u l=10u
 XCrp rtp rbp cap_cmim w=10u l=10u
 XCrn rtn rbn cap_cmim w=10u l=10u
 XMg1p rtp bga vcmo vssa sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
