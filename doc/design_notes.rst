@@ -429,8 +429,7 @@ The settle bench of the models configuration gives 999 in both modes at tt with 
 array. Its output moves by 6.5 mV, 2.6% of the step, over the frame before the step, against the
 bench's 1% limit. The same bench on the schematic moves 0.2 mV and settles in 13.1 ns in 14 dB mode
 (`signoff sim signoff/watfold.toml settle --corner tt`, with `--schematic` for the latter). With
-the extracted array the step itself is 0.987 (14 dB) and 0.997 (0 dB)
-of its expected size. The extracted wiring adds 0.7 to 1.1% to each group of units (top plate to
+the extracted array the step itself is 0.981 (14 dB) and 0.993 (0 dB) of its expected size. The extracted wiring adds 0.7 to 1.1% to each group of units (top plate to
 its own input plate), while the DAC in the bench is still its schematic, so the array's charge
 exceeds the DAC's by about 0.9% a window and the output ramps over the frames that should cancel.
 The bi drop above did not change it. It waits for the drawn DAC, or for less wiring between the
