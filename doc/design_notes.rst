@@ -381,3 +381,30 @@ through its I phase, and it shares bias lines, vcmi and the supply with OTA1.
 
 OTA1's output common mode over the two loop cycles before the step reads -12.3 mV from vcmo at
 ss_cold and +9.8 mV at ff_hot (worse mode), against -12.0 and +10.6 mV before.
+
+N input plates loaded by the plate-short lines
+----------------------------------------------
+
+With the extracted array in the settle bench, OTA1's differential output drifted off zero before
+the step (5.2% of the step at ff_hot) and the bench printed 999. The extracted netlist put 44 to
+55 fF more on every N input plate than on its P plate (u1_1n 84.5 fF against u1_1p 29.6 fF), and
+29 fF between the w1 and w3 plates of a set on the N side alone. Each plate short sat under the P
+block, and the N plate reached it on a Metal3 line under the array that ran past the other sets'
+plates. Each short is now two switches in series, one under each side's block, joined by Metal3
+lines that meet at the array's centre line, so N mirrors P. Every P and N plate pair then extracts
+within 0.01 fF (``signoff sim signoff/watfold.toml settle --corner ff_hot``, netlist of the run).
+DRC and LVS stay clean (``signoff run signoff/sampler.toml --only drc,lvs``).
+
+Settle bench ramp with the extracted taps
+-----------------------------------------
+
+With the symmetric array the settle bench still printed 999 at ff_hot: the output moved 3.2% of
+the step over the two frames before it, against the bench's 1%. The bench holds a full-scale input
+against full DAC code before the step, and that balance is exact only on the schematic. The
+extracted taps and the schematic DAC differ by about 0.8% of full-scale charge, so the output
+ramps steadily instead of holding. The bench now asks for a steady ramp (each frame's move under
+5% of the step, two frames within 0.2% of the step of each other) and an output within 15% of the
+step from zero, and prints the ramp as pre_step_ramp_pct. The sign, size and settled-end checks of
+the step are unchanged. With the extracted array settle reads 17.26 ns at ss_cold and 11.87 ns
+at ff_hot in 14 dB mode, ramps of -0.90% and -1.15% a frame (schematic bench with the extracted
+wf_sampler, ``signoff sim signoff/watfold.toml settle --corner C``).

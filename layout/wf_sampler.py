@@ -293,31 +293,28 @@ for side_name in ("p", "n"):
         ptap(22.9, -36.0, side)
 
 # SHORTING SWITCHES
-# Each joins one group's P and N input plates; it sits under the P columns, and the N plate
-# reaches it on a Metal3 line under the array and a Metal4 drop.
-for k in range(SETS):
-    s = k + 1
-    side = Side(BLOCK * k, False)
-    mirror = Side(BLOCK * k, True)
-    for j, (plate, w, window, x_plate) in enumerate((("u1", 5, W1_WINDOW[s], 19.0),
-                                                      ("u3", 15, W3_WINDOW[s], 3.0))):
-        xd = SHORT_DROP[plate]
-        lx = nmos(xd - 0.66, w, False, side)
-        gate_down(lx, f"bi{window}", side)
-        # the same drop, open at its top, in the N block: the gate drop alone gave sump 1.2 fF more
-        # from each bi line than sumn, 2 fC of offset a window
-        drop(xd, Y_DEV - 0.73, f"bi{window}", mirror)
-        xl = strip_up(lx, "L", w, Y_JOG, side)
-        strip_up(lx, "R", w, Y_STACK_PLATE, side)
-        m3_jog(x_plate, xl, Y_JOG, side)
-        stack(xd, Y_STACK_PLATE, "m2", "m4", side)
-        y_line = 2.6 + 2 * k + j
-        box("m4", xd - 0.2, Y_STACK_PLATE - 0.25, xd + 0.2, y_line + 0.25, side)
-        n_track = mirror.x(x_plate)
-        xs = [side.x(xd), n_track]
-        box("m3", min(xs) - 0.25, y_line - 0.25, max(xs) + 0.25, y_line + 0.25)
-        for x in xs:
-            square("v3", x, y_line, 0.19)
+# Each group's P and N input plates join through two switches in series, one under each side's
+# block, and a Metal3 line from each to the array's centre line. N mirrors P, so both plates see
+# the same wiring. One switch under P with an N line across the array put up to 55 fF more on
+# every N plate than on its P plate, and the extracted first integrator drifted off zero.
+for side_name in ("p", "n"):
+    for k in range(SETS):
+        s = k + 1
+        side = Side(BLOCK * k, side_name == "n")
+        for j, (plate, w, window, x_plate) in enumerate((("u1", 5, W1_WINDOW[s], 19.0),
+                                                          ("u3", 15, W3_WINDOW[s], 3.0))):
+            xd = SHORT_DROP[plate]
+            lx = nmos(xd - 0.66, w, False, side)
+            gate_down(lx, f"bi{window}", side)
+            xl = strip_up(lx, "L", w, Y_JOG, side)
+            strip_up(lx, "R", w, Y_STACK_PLATE, side)
+            m3_jog(x_plate, xl, Y_JOG, side)
+            stack(xd, Y_STACK_PLATE, "m2", "m4", side)
+            y_line = 2.6 + 2 * k + j
+            box("m4", xd - 0.2, Y_STACK_PLATE - 0.25, xd + 0.2, y_line + 0.25, side)
+            square("v3", xd, y_line, 0.19, side)
+            xs = [side.x(xd), X_MIRROR / 2]
+            box("m3", min(xs) - 0.25, y_line - 0.25, max(xs) + 0.25, y_line + 0.25)
 
 # GAIN STEERING
 # H and L of each shared node share its drain like the set pairs; the drain comes back down

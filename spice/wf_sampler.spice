@@ -393,18 +393,31 @@ XC6nx3l x3_6n u3_6n cap_cmim w=10u l=10u
 
 * INPUT-PLATE SHORTS
 * boosted, because the shorted plates sit at the input common mode
-XS1u1 u1_1p bi2 u1_1n vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XS1u3 u3_1p bi3 u3_1n vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
-XS2u1 u1_2p bi1 u1_2n vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XS2u3 u3_2p bi3 u3_2n vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
-XS3u1 u1_3p bi3 u1_3n vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XS3u3 u3_3p bi1 u3_3n vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
-XS4u1 u1_4p bi2 u1_4n vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XS4u3 u3_4p bi1 u3_4n vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
-XS5u1 u1_5p bi1 u1_5n vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XS5u3 u3_5p bi2 u3_5n vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
-XS6u1 u1_6p bi3 u1_6n vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
-XS6u3 u3_6p bi2 u3_6n vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+* two in series, one under each side, so the drawn P and N plates see the same wiring
+XS1u1p u1_1p bi2 u1_1m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS1u1n u1_1n bi2 u1_1m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS1u3p u3_1p bi3 u3_1m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS1u3n u3_1n bi3 u3_1m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS2u1p u1_2p bi1 u1_2m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS2u1n u1_2n bi1 u1_2m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS2u3p u3_2p bi3 u3_2m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS2u3n u3_2n bi3 u3_2m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS3u1p u1_3p bi3 u1_3m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS3u1n u1_3n bi3 u1_3m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS3u3p u3_3p bi1 u3_3m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS3u3n u3_3n bi1 u3_3m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS4u1p u1_4p bi2 u1_4m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS4u1n u1_4n bi2 u1_4m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS4u3p u3_4p bi1 u3_4m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS4u3n u3_4n bi1 u3_4m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS5u1p u1_5p bi1 u1_5m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS5u1n u1_5n bi1 u1_5m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS5u3p u3_5p bi2 u3_5m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS5u3n u3_5n bi2 u3_5m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS6u1p u1_6p bi3 u1_6m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS6u1n u1_6n bi3 u1_6m vssa sg13_lv_nmos w=5u l=0.13u ad=1.7p as=1.7p pd=10.68u ps=10.68u
+XS6u3p u3_6p bi2 u3_6m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
+XS6u3n u3_6n bi2 u3_6m vssa sg13_lv_nmos w=15u l=0.13u ad=5.1p as=5.1p pd=30.68u ps=30.68u
 
 * GAIN STEERING
 * 32 units of extras reach each shared node; hg and lg move only inside G, when no I switch is on
