@@ -23,9 +23,13 @@ pytest:
 rtl-bench:
 	bash rtl/run_bench.sh
 
-# the pending list is printed whatever the verdict; the models configuration simulates the drawn array
+# Both configurations run whole, the drawn array alone first; the pending list is printed whatever
+# the verdicts. watfold.toml simulates the extracted array in every bench that holds it.
 signoff: rtl layout
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	status=0; \
+	$(SIGNOFF) run signoff/sampler.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
