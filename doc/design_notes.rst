@@ -474,3 +474,28 @@ step from zero, and prints the ramp as pre_step_ramp_pct. The sign, size and set
 the step are unchanged. With the extracted array settle reads 17.26 ns at ss_cold and 11.87 ns
 at ff_hot in 14 dB mode, ramps of -0.90% and -1.15% a frame (schematic bench with the extracted
 wf_sampler, ``signoff sim signoff/watfold.toml settle --corner C``).
+
+Alias rejection at ff_hot with the extracted array (open)
+---------------------------------------------------------
+
+With the extracted array (symmetric plate shorts) the taps bench reads 59.90 dB on the worst of 20
+seeds at ff_hot against the 60 dB row. The next seeds read 63.13 and 64.10 dB and the median
+66.98 dB (``signoff sim signoff/watfold.toml taps --corner ff_hot``). The worst seed (sample 20)
+fails in 0 dB mode in I3, whose two outer taps read 0.030819 and 0.030979, 0.5% apart, while its
+14 dB mode reads 73.88 dB at worst. In 0 dB mode an outer tap is one 10 um unit, so the unit's
+mismatch, its switches' mismatch and the systematic outer-tap error of ff_hot (entry "Outer tap
+error at ff_hot") all act on the smallest charge. The schematic array read 61.73 dB at worst in
+the last CI run.
+
+Attempts on this row so far, each with its figure:
+
+========================================================  ================================
+Attempt                                                   Result
+========================================================  ================================
+1. ideal vcmi in the taps bench                           outer tap error at ff_hot unchanged
+2. 0.2 um long Pe, dump and input switches                outer tap error at ff_hot unchanged
+3. symmetric plate shorts, shielded buses, short gates    59.90 dB worst of 20 seeds
+========================================================  ================================
+
+The row stands in signoff/pending with this figure. The next step is a larger unit for the 0 dB
+taps, which the architecture's mismatch budget (review item R10) would have to be rerun for.
