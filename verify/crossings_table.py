@@ -1,0 +1,102 @@
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+RUNS = [Path(path) for path in sys.argv[1:]] or [Path("build/crossings/sim/spec")]
+LIMITS = Path("signoff/watfold.limits.toml")
+CORNERS = ("ss_hot", "ff_low", "ss_bcs", "ff_wcs")
+BENCHES = ("ron", "flash", "taps", "settle", "loop", "startup")
+FIGURE = re.compile(r"^(?:[\w.]+ [\w.]+: )?([a-z][a-z0-9_]*) = (\S+)$")
+LOGS = ("run.log", "post.log", "command.log")
+
+
+def figures(folder):
+    """Figures a run printed as 'name = number', in its deck, post and command logs."""
+    found = {}
+    for log in LOGS:
+        path = folder / log
+        if not path.exists():
+            continue
+        for line in path.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return found
+
+
+def failures(folder):
+    lines = []
+    for log in LOGS:
+        path = folder / log
+        if path.exists():
+            lines += [line.strip() for line in path.read_text(errors="replace").splitlines()
+                      if "check failed" in line or re.match(r"^\w+ \w+: ", line)]
+    return lines
+
+
+def rows():
+    spec = tomllib.loads(LIMITS.read_text())["spec"]
+    return {row["figure"]: row for row in spec if not row.get("stretch")}
+
+
+def main():
+    limits = rows()
+    table = {}
+    missing = []
+    notes = []
+    for bench in BENCHES:
+        for corner in CORNERS:
+            folders = [folder for runs in RUNS for folder in sorted((runs / bench).glob(f"{corner}_sample_*"))]
+            folders = folders or [runs / bench / corner for runs in RUNS if (runs / bench / corner).exists()]
+            folders = folders or [RUNS[0] / bench / corner]
+            for index, folder in enumerate(folders):
+                label = corner if len(folders) == 1 else f"{corner} s{index + 1}"
+                found = figures(folder) if folder.exists() else {}
+                if not found:
+                    missing.append(f"{bench} {label}: no figures (run missing or crashed)")
+                for name, value in found.items():
+                    table.setdefault(f"{bench}.{name}", {})[label] = value
+                notes += [f"{bench} {label}: {line}" for line in failures(folder)]
+
+    labels = sorted({label for values in table.values() for label in values},
+                    key=lambda label: (CORNERS.index(label.split()[0]), label))
+    print("| Figure | " + " | ".join(labels) + " | Row |")
+    print("|---|" + "---|" * (len(labels) + 1))
+    misses = []
+    for figure in sorted(table):
+        row = limits.get(figure)
+        bound = ""
+        if row:
+            bound = " ".join(part for part in (f">= {row['min']}" if "min" in row else "",
+                                               f"<= {row['max']}" if "max" in row else "") if part)
+        cells = []
+        for label in labels:
+            value = table[figure].get(label)
+            if value is None:
+                cells.append("-")
+                continue
+            text = f"{value:.4g}"
+            if row and (("min" in row and value < row["min"]) or ("max" in row and value > row["max"])):
+                text += " MISS"
+                misses.append(f"{figure} = {value:.4g} at {label} against {bound} ({row['name']})")
+            cells.append(text)
+        print(f"| {figure} | " + " | ".join(cells) + f" | {bound} |")
+    print()
+    for line in missing:
+        print(f"MISSING {line}")
+    for line in misses:
+        print(f"MISSES ROW {line}")
+    for line in notes:
+        print(f"NOTE {line}")
+    if not misses and not missing:
+        print("every figure with a row of the specification meets it at every crossing corner")
+    if missing:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()
