@@ -28,6 +28,15 @@ def figures(folder):
     return found
 
 
+def wall_seconds(folder):
+    """Wall time of a run from its files: first written input to last written log."""
+    files = [path for path in folder.rglob("*") if path.is_file()]
+    logs = [path.stat().st_mtime for path in files if path.suffix == ".log"]
+    if not files or not logs:
+        return None
+    return max(logs) - min(path.stat().st_mtime for path in files)
+
+
 def failures(folder):
     lines = []
     for log in LOGS:
@@ -54,18 +63,20 @@ def main():
             folders = folders or [runs / bench / corner for runs in RUNS if (runs / bench / corner).exists()]
             folders = folders or [RUNS[0] / bench / corner]
             for index, folder in enumerate(folders):
-                label = corner if len(folders) == 1 else f"{corner} s{index + 1}"
+                label = corner if len(folders) == 1 else f"{corner} draw {index + 1}"
                 found = figures(folder) if folder.exists() else {}
                 if not found:
                     missing.append(f"{bench} {label}: no figures (run missing or crashed)")
+                wall = wall_seconds(folder) if folder.exists() else None
+                if found and wall is not None:
+                    found["run_wall_s"] = wall
                 for name, value in found.items():
-                    table.setdefault(f"{bench}.{name}", {})[label] = value
+                    table.setdefault(f"{bench}.{name}", {}).setdefault(corner, []).append((label, value))
                 notes += [f"{bench} {label}: {line}" for line in failures(folder)]
 
-    labels = sorted({label for values in table.values() for label in values},
-                    key=lambda label: (CORNERS.index(label.split()[0]), label))
-    print("| Figure | " + " | ".join(labels) + " | Row |")
-    print("|---|" + "---|" * (len(labels) + 1))
+    # one column a corner; mismatch draws share a cell
+    print("| Figure | " + " | ".join(CORNERS) + " | Row |")
+    print("|---|" + "---|" * (len(CORNERS) + 1))
     misses = []
     for figure in sorted(table):
         row = limits.get(figure)
@@ -74,16 +85,15 @@ def main():
             bound = " ".join(part for part in (f">= {row['min']}" if "min" in row else "",
                                                f"<= {row['max']}" if "max" in row else "") if part)
         cells = []
-        for label in labels:
-            value = table[figure].get(label)
-            if value is None:
-                cells.append("-")
-                continue
-            text = f"{value:.4g}"
-            if row and (("min" in row and value < row["min"]) or ("max" in row and value > row["max"])):
-                text += " MISS"
-                misses.append(f"{figure} = {value:.4g} at {label} against {bound} ({row['name']})")
-            cells.append(text)
+        for corner in CORNERS:
+            texts = []
+            for label, value in table[figure].get(corner, []):
+                text = f"{value:.4g}"
+                if row and (("min" in row and value < row["min"]) or ("max" in row and value > row["max"])):
+                    text += " MISS"
+                    misses.append(f"{figure} = {value:.4g} at {label} against {bound} ({row['name']})")
+                texts.append(text)
+            cells.append(" / ".join(texts) or "-")
         print(f"| {figure} | " + " | ".join(cells) + f" | {bound} |")
     print()
     for line in missing:

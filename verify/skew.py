@@ -13,8 +13,9 @@ from watfold import rawfile  # noqa: E402
 CLOCK_FIRST = 5.025e-9              # 50% of the first clk75 rising edge of the deck
 CLOCK_PERIOD = 80e-9 / 6
 FRAME = 80e-9
-SETTLED = 0.15e-6
+SETTLED = 0.1e-6                    # bias and boost capacitors charged before this
 RECORD = 2e-6                       # 25 windows of each line: 3 cycles at 1.5 MHz, 2 of the alias
+WINDOWS = 25
 LOW_HZ = 1.5e6
 ALIAS_HZ = 36.5e6
 FS_HZ = 75e6
@@ -83,8 +84,11 @@ def tone_fit(instants, values):
 
 
 def main():
+    # "floor" runs the same deck with no 36.5 MHz tone: what it reads as alias is the method's floor
+    floor = sys.argv[1:] == ["floor"]
     folder = Path(environment("SIGNOFF_DIR"))
-    deck = decks.assemble("benches/skew.sp", folder / "0db", {})
+    deck = decks.assemble("benches/skew.sp", folder / ("floor" if floor else "0db"),
+                          {"aalias": 0} if floor else {})
     decks.run([deck])
     vectors = rawfile.read(deck.parent / "skew.raw")
     level = corner_value("vddd") / 2
@@ -107,8 +111,8 @@ def main():
     windows = window_charges(vectors, level)
     rejections = []
     for line, rows in windows.items():
-        kept = rows[(rows[:, 0] >= SETTLED) & (rows[:, 0] < SETTLED + RECORD)] if len(rows) else rows
-        if len(kept) != int(RECORD / FRAME):
+        kept = rows[rows[:, 0] >= SETTLED][:WINDOWS] if len(rows) else rows
+        if len(kept) != WINDOWS:
             reasons.append(f"i{line}: {len(kept)} windows in the record")
             continue
         # nominal instants, so edge timing noise does not enter the fit
@@ -130,7 +134,8 @@ def main():
     print(f"pe_skew_ps = {spread:.2f}")
     print(f"pe_skew_worst_frame_ps = {worst_frame:.2f}")
     print(f"pe_skew_target_ps = {SKEW_TARGET_PS:.1f}")
-    print(f"alias_rejection_db = {min(rejections) if len(rejections) == 3 else 0.0:.2f}")
+    name = "floor_rejection_db" if floor else "alias_rejection_db"
+    print(f"{name} = {min(rejections) if len(rejections) == 3 else 0.0:.2f}")
     print(f"ideal_alias_rejection_db = {-20 * np.log10(ideal_gain(ALIAS_HZ)):.2f}")
     print(f"vboost_v = {np.mean(vectors['v(vboost)'][vectors['time'] > SETTLED]):.4f}")
 
