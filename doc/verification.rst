@@ -1,0 +1,155 @@
+Verification runs outside CI
+============================
+
+These runs check what the sign-off rows do not reach: corners the specification's ranges allow
+beyond the three locked ones, oxide stress, Pe skew through the real drivers and stage-2 tracking.
+Each is one make target that reruns everything and writes its figures under build/. None of them
+is in CI. All figures are from the schematic with estimated wire loads, one ngspice thread a run.
+
+=================  ==================================  ===========================================
+Target             Configuration and corners           Figures
+=================  ==================================  ===========================================
+make crossings     verify/crossings.toml, four         build/crossings.txt (table, misses),
+                   crossing corners                    build/crossings_sim.txt (CPU)
+make stress        verify/runs.toml, ff_hot            build/stress.txt
+make skew          verify/runs.toml, tt ss_cold        build/skew_CORNER.txt
+                   ff_hot (SKEW_CORNERS=...)
+make stage2-ramp   verify/runs.toml, ss_cold           build/stage2_ramp.txt
+=================  ==================================  ===========================================
+
+verify/runs.toml copies the specification's three corners and holds no rows. CPU seconds are the
+CPU time of every process the target waited for (verify/cpu.py). The machine was shared with other
+runs, so wall times are upper bounds.
+
+Crossing corners
+----------------
+
+``make crossings`` runs the shortest bench of each block once at four corners that cross the
+locked ones, through verify/crossings.toml (same cells and decks as the sign-off configuration):
+
+======  =========  ======  =====  ========  ===============================================
+Name    Devices    Supply  Temp   Passives  Why
+======  =========  ======  =====  ========  ===============================================
+ss_hot  ss         1.08 V  85 C   wcs       slow devices at the hot end
+ff_low  ff         1.08 V  85 C   bcs       fast devices on the low supply
+ss_bcs  ss         1.08 V  -40 C  bcs       least headroom, small passives (constant-gm rppd low)
+ff_wcs  ff         1.32 V  85 C   wcs       most leakage with the largest loads
+======  =========  ======  =====  ========  ===============================================
+
+Corner parameters are vddd = vdd, vcm 0.6 V, vrefp 0.85 V and vrefn 0.35 V. The benches are ron,
+flash (two mismatch draws, the fewest signoff takes), taps (nominal), settle, loop and startup.
+verify/crossings_table.py prints every figure of every run and marks each one that misses a row
+of the specification. Selected figures (draws of the flash separated by a slash):
+
+==============================  ===========  ===========  ===========  ===========  ========
+Figure                          ss_hot       ff_low       ss_bcs       ff_wcs       Row
+==============================  ===========  ===========  ===========  ===========  ========
+settle.settle_ns (14 dB)        **19.88**    12.45        15.67        14.70        <= 18
+settle.settle_0db_ns            11.29        6.76         9.82         8.03
+settle.tau_14db_ns              2.84         1.80         2.10         2.12
+loop.phase_margin_deg           84.5         84.3         **0**        85.1         >= 60
+loop.cmfb_search_ok             1            1            **0**        1
+loop.gain_margin_db             23.5         22.1         22.2         23.0
+flash.threshold_error_mv        5.6 / 6.9    4.4 / 4.3    4.4 / 5.6    4.4 / 4.4    <= 20
+taps.alias_rejection_db         80.8         76.6         77.7         71.0         >= 60
+taps.alias_rejection_high_db    82.1         80.9         81.9         81.5
+taps.vboost_min_v               1.044        1.048        1.050        1.056
+startup.settle_us               0.29         0.32         0.24         0.35         <= 2
+startup.design_unit_ua          5.02         7.96         4.01         7.47
+ron.ron_bootstrapped_ohm        166          126          167          121
+ron.ron_boosted_ohm             387          221          511          205
+ron.ron_plain_vrefn_ohm         258          167          301          95
+ron.ron_pmos_vrefp_ohm          450          272          439          272
+==============================  ===========  ===========  ===========  ===========  ========
+
+Two rows are missed:
+
+- Settling at ss_hot: 19.88 ns in 14 dB mode against 18 ns (tau 2.84 ns). The bias unit current
+  is 5.0 uA there, as at tt, but the slow devices at 85 C leave OTA1 short of gm. This is the open
+  settling item of the design notes, and ss_hot is now a second corner that fails it.
+- Phase margin at ss_bcs: the loop bench prints 0 because its CMFB operating-point search did not
+  converge (cmfb_search_ok 0, errors of 27 to 40 mV against 1 mV). The margins it computed anyway
+  are 81 to 126 degrees, and the settle bench finds its operating point at the same corner (output
+  common mode 0.557 V). The loop bench searches the CMFB node between 0.2 and 0.7 V only; at ss_bcs
+  the node sits outside that window. This is the bench's window, not the loop, as far as these runs
+  show, but the row fails until the bench searches wider.
+
+The nominal 0 dB alias rejection falls to 71.0 dB at ff_wcs, from 80.8 dB at ss_hot. The row is
+judged on the 20-seed mismatch run, so ff_wcs keeps 11 dB for mismatch where tt keeps about 20 dB.
+Every block works at every crossing corner: the flash decides, the bias starts in 0.24 to 0.35 us
+and vboost holds above 1.04 V.
+
+Wall time a run (upper bound on CPU): startup 940 to 1075 s, settle 117 to 122 s, flash 90 to
+116 s a draw, taps 70 to 104 s, loop 26 to 71 s, ron under 1 s. The first run of the target was
+started before verify/cpu.py existed, so its total CPU is not recorded; the sum of wall times is
+about 92 minutes.
+
+Oxide stress
+------------
+
+``make stress`` runs benches/stress.sp at ff_hot (ff, 1.32 V, 85 C, bcs passives): the bias, the
+timing block with its sequencer under d_cosim, wf_phasedrv, the bootstraps and boosters, and the
+whole sampler. The summing nodes are a bench virtual ground, two ideal copies of vcmi. Two input
+cases run side by side, each through 100 ohm a side:
+
+- overload: a +3.5 dBFS tone at 0.5 MHz, 0.225 to 0.975 V a side, with its peaks at 0.4 and
+  1.4 us, so every phase of every set passes the positive peak and then the negative one;
+- blocker (review item R5): a 0 dBFS 37 MHz blocker plus a -6 dBFS tone at 0.5 MHz.
+
+verify/stress.py flattens the simulated netlist to find each device's terminals, saves those nodes,
+and takes the largest abs(Vgs), abs(Vgd) and abs(Vds) of every MOS after 0.25 us. It fails the run
+if the input misses either peak or vboost leaves 10% of min(vddd, 1.1 V).
+
+STRESS_TABLE
+
+CPU: STRESS_CPU
+
+Pe skew and alias rejection
+---------------------------
+
+``make skew`` runs benches/skew.sp at tt, ss_cold and ff_hot in 0 dB mode: the same bias, timing
+block, drivers, bootstraps and sampler as the stress run, so each Pe line carries its real load,
+the sampler's switch gates and 30 fF of wire. The input is a -6 dBFS tone at 1.5 MHz plus a
+-6 dBFS tone at 36.5 MHz, through 100 ohm a side. verify/skew.py reads:
+
+- the delay of every Pe falling 50% crossing after the clk75 edge that cuts it, and the spread of
+  the six lines' mean delays (target at most 3 ps), beside the worst spread within one frame;
+- the differential charge each I window dumps into the virtual ground, fitted over 25 windows of
+  each line (2 us) with both tones at once; the pass-band tone gives the tap sum, the 36.5 MHz
+  tone's alias gives the rejection, worst of the three tap sets. The ideal 1-3-3-1 gives 82.7 dB.
+
+SKEW_TABLE
+
+The floor run (bench skew_floor, the same deck without the 36.5 MHz tone) reads what the method
+takes for an alias when there is none. SKEW_FLOOR
+
+Stage-2 ramp
+------------
+
+``make stage2-ramp`` runs benches/stage2_ramp.sp at ss_cold (review item R1). wf_stage2 samples
+y1p rising from 0.4 to 0.7 V and y1n falling from 0.7 to 0.4 V over 1 us, with G and I windows
+of 6.17 ns and 19.4 ns every 26.7 ns, its boosted lines from two wf_booster cells on the real
+vboost, and its summing nodes on a virtual ground. The post script compares the charge each I
+window dumps with C2 times the differential y1 at the end of its G window. C2 comes from four
+reference MIM units on a 1 V/us ramp in the same deck (666 fF at ss_cold, wcs capacitors).
+
+=========================  ==========  ===========================================
+Figure                     ss_cold     Meaning
+=========================  ==========  ===========================================
+windows                    38          I windows inside the ramp
+ramp_gain                  0.9832      dumped charge over C2 times the sampled y1
+ramp_error_max_mv          5.01        largest error, referred to y1 (0.83% of 0.6 V)
+ramp_offset_mv             -0.54       constant part of the error
+ramp_inl_mv                0.53        error left after gain and offset
+=========================  ==========  ===========================================
+
+The boosted switch tracks the whole ramp: the error is a 1.7% gain loss and a 0.5 mV offset, and
+what is left after them stays at 0.53 mV from 0.4 V to 0.7 V, with no compression at the top of
+the band where R1 found the transmission gate lost. The gain loss is charge sharing with the
+switch and plate parasitics; it scales the second integrator's gain and is not a tracking fault.
+CPU: 34 s.
+
+Not run
+-------
+
+The modulator run that toggles gain_hi mid-run (review item R7) was not run.
