@@ -59,13 +59,14 @@ stress: rtl
 	$(PYTHON) verify/cpu.py build/stress.txt $(SIGNOFF) sim verify/runs.toml stress --corner ff_hot --out build/verify/stress
 	cat build/verify/stress/spec/stress/ff_hot/command.log >> build/stress.txt
 
-# Pe skew and alias rejection through the real drivers, the corners side by side, one core each
+# Pe skew and alias rejection through the real drivers, then the same deck without the alias tone;
+# the corners side by side, one core each
 SKEW_CORNERS ?= tt ss_cold ff_hot
 skew: rtl
 	mkdir -p build
 	for corner in $(SKEW_CORNERS); do \
-		$(PYTHON) verify/cpu.py build/skew_$$corner.txt $(SIGNOFF) sim verify/runs.toml skew --corner $$corner \
-			--out build/verify/skew_$$corner > /dev/null & pids="$$pids $$!"; done; status=0; \
+		$(PYTHON) verify/cpu.py build/skew_$$corner.txt $(SIGNOFF) sim verify/runs.toml skew skew_floor -j 1 \
+			--corner $$corner --out build/verify/skew_$$corner > /dev/null & pids="$$pids $$!"; done; status=0; \
 	for pid in $$pids; do wait $$pid || status=1; done; cat $(SKEW_CORNERS:%=build/skew_%.txt); exit $$status
 
 # stage-2 sampling of a slow ramp at ss_cold

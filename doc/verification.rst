@@ -100,9 +100,35 @@ verify/stress.py flattens the simulated netlist to find each device's terminals,
 and takes the largest abs(Vgs), abs(Vgd) and abs(Vds) of every MOS after 0.25 us. It fails the run
 if the input misses either peak or vboost leaves 10% of min(vddd, 1.1 V).
 
-STRESS_TABLE
+Figures of ``make stress`` at ff_hot (schematic, estimated wire loads), largest over every device
+of the class after 0.25 us, in volts. The device named is the worst of the overload case:
 
-CPU: STRESS_CPU
+====================  ========  ========  ========  ========  ========  ========  ====================
+                      Overload                      Blocker
+--------------------  ----------------------------  ----------------------------  --------------------
+Class (devices)       Vgs       Vgd       Vds       Vgs       Vgd       Vds       Worst device
+====================  ========  ========  ========  ========  ========  ========  ====================
+bootstrap (144)       1.482     1.477     1.355     1.482     1.476     1.355     xtiming.xbp5.xmnx1
+booster (60)          1.479     1.454     1.350     1.479     1.454     1.350     xtiming.xbga.xmnx1
+input switch (24)     1.000     1.024     0.714     1.000     1.023     0.714     xsampler.xm6nu1
+Pe switch (48)        1.069     1.107     0.337     1.069     1.107     0.337     xsampler.xm6pb3
+dump switch (48)      1.124     1.206     0.337     1.066     1.171     0.337     xsampler.xm6ne3
+plate short (12)      1.017     1.017     0.750     1.016     1.016     0.751     xsampler.xs6u3
+gain steering (12)    1.061     1.120     0.100     1.061     1.062     0.031     xsampler.xl2n
+====================  ========  ========  ========  ========  ========  ========  ====================
+
+No device of the 348 reaches the kit's 1.65 V. The largest is 1.482 V, Vgs of the pass-gate
+control pull-down XMNx1 in a bootstrap, 0.17 V under the rating; the same device in the booster
+of the G line reads 1.479 V. The input checks held in both cases: the tone reached both of its
+peaks and vboost stayed within 10% of 1.1 V. The largest figure on a switch of the sampler is
+1.206 V (Vgd of a dump switch), where review item R5 had estimated 1.57 V and 1.70 V before
+vboost was held at min(vddd, 1.1 V). The +3.5 dBFS overload raises the sampler figures by at most
+58 mV over the blocker case, and the boost cells by under 1 mV.
+
+The run reads Vgs, Vgd and Vds only. The bias and the phase drivers sit between vddd and ground
+and are not in the table.
+
+CPU: 1345 s for both cases, 684 s of wall time (build/stress.txt, verify/cpu.py).
 
 Pe skew and alias rejection
 ---------------------------
@@ -148,6 +174,87 @@ what is left after them stays at 0.53 mV from 0.4 V to 0.7 V, with no compressio
 the band where R1 found the transmission gate lost. The gain loss is charge sharing with the
 switch and plate parasitics; it scales the second integrator's gain and is not a tracking fault.
 CPU: 34 s.
+
+Mismatch model
+--------------
+
+Three rows of the sign-off configuration draw mismatch. signoff runs each seed as its own sample
+with fixed seeds (".option seed=N" for sample N):
+
+========================  ========================  =====  ===================  ==================
+Row                       Figure                    Seeds  Corners              Judged on
+========================  ========================  =====  ===================  ==================
+alias_rejection           taps.alias_rejection_db   20     tt, ss_cold, ff_hot  the worst seed
+flash_threshold           flash.threshold_error_mv  30     tt                   3 sigma
+flash_threshold_extremes  flash.threshold_error_mv  30     ss_cold, ff_hot      3 sigma
+========================  ========================  =====  ===================  ==================
+
+The locked flash_threshold row draws at tt alone; flash_threshold_extremes is the project's own row
+for the two extreme corners.
+
+Which models a sample loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A sample's deck replaces each corner section of the kit's ngspice corner libraries with its
+mismatch twin. The decks of ``signoff sim signoff/watfold.toml flash taps --corner tt --samples 2
+-j 1`` load mos_tt_mismatch for both the low-voltage and the high-voltage MOS, res_typ_mismatch,
+cap_typ_mismatch and hbt_typ_mismatch; at ss_cold (``signoff sim signoff/watfold.toml flash
+--corner ss_cold --samples 2 -j 1``) they load mos_ss_mismatch, res_wcs_mismatch, cap_wcs_mismatch
+and hbt_wcs_mismatch. The nominal runs load the same sections without the suffix. Diodes keep
+their corner section. What each twin draws, from the kit's model text:
+
+- MOS, the SG13G2_dev library (PSP 103.6), its "ngspice mismatch parameters": every device draws
+  delvto = agauss(0, A/sqrt(m W L), 1) with W and L in um, A = 3.9 mV um for the NMOS and
+  2.2 mV um for the PMOS, and factuo = agauss(1, B/sqrt(m W L), 1) with B = 0.5% um and 0.33% um.
+  W and L draw 4 nm and 2 nm of absolute sigma. The kit notes that these are one-sigma values.
+  A 2 um by 0.2 um latch NMOS thus has 6.2 mV of threshold sigma.
+- MIM capacitors, section "Typical with mismatch modeling" and its bcs and wcs twins: each
+  cap_cmim draws cap_carea_mm = agauss(1, 0.01, 1) and scales its value by
+  1 + (cap_carea_mm - 1)/sqrt(area in um^2). A 10 um by 10 um unit of the sampling array has
+  0.1% sigma, the 13.5 um bootstrap capacitor 0.074% and the 33 um booster capacitor 0.03%.
+- Resistors: the r3_cmc models switch on manual mismatch with a relative sigma of sheet
+  resistance of 1.5% for rppd (5% rhigh, 1.2% rsil) and draw the number of standard deviations as
+  gauss(1, 1, 1). ngspice's gauss(nom, rvar, sigma) is nom times (1 + rvar N / sigma), so that
+  draw has a mean of one, not zero: every resistor of a sample sits about one local sigma high on
+  average. We checked it with 40 draws of a 2 um by 10 um rppd at tt (seeds 1 to 20, two
+  instances a deck, by hand in build/diag/rmm, not a target): mean +0.29%, sigma 0.35%. Ratios
+  of equal resistors, which set vcmo and the vcmi reference, see only the random part; the bias
+  current moves by about 0.3% on average, far less than the corners move it.
+
+Every device of a bench draws: in the taps bench the sampling array, its switches, the bootstraps,
+boosters, bias and OTA1 with its Cint; in the flash bench the four comparators, their capacitors
+and the bias. No cell of ours uses m=, so each instance draws its own values.
+
+How we know the seeds move the taps and the thresholds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff prints the range and the seed-to-seed sigma beside every figure of a mismatch run
+("68.17..73.5(sigma 3.77)"). A seed that drew nothing would give a sigma of zero and the
+nominal value. The spreads below say which run gave them; all are schematic figures.
+
+- Two seeds at tt, ``signoff sim signoff/watfold.toml flash taps --corner tt --samples 2 -j 1``
+  (build/mm_probe.txt): alias_rejection_db 68.17 and 73.50 dB (sigma 3.77) against 81.1 dB
+  without mismatch (design notes, "Outer tap error at ff_hot"); the I3 inner-to-outer tap ratio
+  in 0 dB mode 2.9957 and 2.9983. Seven of the eight trip points moved, by 1.2 to 6.3 mV
+  (trip0_up_mv -190.63 and -184.39, sigma 4.41; trip2_down_mv 63.13 and 59.38); trip1_down_mv
+  read -60.625 mV at both. The threshold_error_mv figure read 4.375 mV at both seeds: it is the
+  largest error of the eight trips, the falling searches end on a 0.625 mV grid, and the worst
+  trip was a falling one at both seeds, trip3_down 191.875 mV at seed 1 and trip0_down
+  -183.125 mV at seed 2.
+- Two seeds at ss_cold, ``signoff sim signoff/watfold.toml flash --corner ss_cold --samples 2
+  -j 1`` (build/mm_probe_ss_cold.txt): every trip point moved, by 1.2 to 7.5 mV (trip0_down_mv
+  -189.38 and -181.88, sigma 5.3), and threshold_error_mv read 5.625 and 6.875 mV (sigma 0.88).
+- The 30-seed flash run at tt after the flash bench was reworked (design notes, "Flash bench over
+  its CPU budget"), ``signoff sim signoff/watfold.toml flash --corner tt``: 3 sigma 7.29 mV, and
+  a seed-to-seed sigma of 1.5 to 3 mV on the trip figures.
+- The 20-seed taps runs of the CI run recorded under Results in the project overview (``signoff
+  run signoff/watfold.toml``): alias rejection median 69.1, 69.0 and 68.0 dB and worst seed 63.99,
+  63.07 and 61.73 dB at tt, ss_cold and ff_hot, against 81.1, 77.9 and 73.9 dB without mismatch.
+  The architecture's estimate for 0.1% units is about 64 dB for the worst of 20 seeds.
+
+MISMATCH_SPREADS: the seed-to-seed sigma signoff prints beside alias_rejection_db at tt, ss_cold
+and ff_hot and beside threshold_error_mv and the trip figures at tt, ss_cold and ff_hot, from the
+next CI run (``signoff run signoff/watfold.toml``), go here.
 
 Not run
 -------
