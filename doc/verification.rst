@@ -144,10 +144,53 @@ the sampler's switch gates and 30 fF of wire. The input is a -6 dBFS tone at 1.5
   each line (2 us) with both tones at once; the pass-band tone gives the tap sum, the 36.5 MHz
   tone's alias gives the rejection, worst of the three tap sets. The ideal 1-3-3-1 gives 82.7 dB.
 
-SKEW_TABLE
+Figures of ``make skew`` in two calls, ``make skew SKEW_CORNERS="tt ss_cold"`` and ``make skew
+SKEW_CORNERS=ff_hot`` (schematic, estimated wire loads, before the OTA and bias rework, whose
+bias change touches neither vboost nor vcmi):
+
+=====================================  =======================  =======================  =======================
+Figure                                 tt                       ss_cold                  ff_hot
+=====================================  =======================  =======================  =======================
+Pe delay after clk75, six lines (ps)   360.73 to 360.93         556.27 to 556.40         264.30 to 264.39
+pe_skew_ps, spread of the mean delays  0.21                     0.13                     0.09
+pe_skew_worst_frame_ps                 0.71                     1.66                     0.52
+tap sum I1, I2, I3 (pF)                1.2026, 1.2025, 1.2025   1.3284, 1.3283, 1.3283   1.0805, 1.0805, 1.0805
+alias rejection I1, I2, I3 (dB)        58.53, 58.47, 58.35      57.15, 57.05, 57.36      62.39, 62.02, 62.26
+**alias_rejection_db**, worst set      **58.35**                **57.05**                62.02
+floor_rejection_db, no 36.5 MHz tone   82.33                    84.20                    92.06
+vboost_v                               1.0926                   1.0643                   1.1044
+CPU s, skew and floor runs             1926                     1930                     1836
+=====================================  =======================  =======================  =======================
+
+The six Pe edges leave the drivers within 0.21 ps of each other on average at every corner, and
+within 1.66 ps in the worst frame, against the 3 ps target. The floor runs read the same skew
+(0.07 to 0.26 ps).
+
+The rejection of the 36.5 MHz tone is 58.35 dB at tt and 57.05 dB at ss_cold, under the 60 dB the
+specification asks at 36.5 MHz, and 62.02 dB at ff_hot. The alias_rejection row is judged on
+the tap ratios of the taps bench, where the same schematic without mismatch reads 81.1, 77.9 and
+73.9 dB, so this run finds a loss that the row does not see: with a real 36.5 MHz tone the
+sampled charge carries about 1.2e-3 of the tone's alias (356 aC against 299 fC of pass-band charge
+at tt), where the ideal 1-3-3-1 leaves 7.3e-5. The slow corner is worst and the fast one best.
+The alias is not the reading's floor (82 to 92 dB without the tone), and the pass band is whole:
+the tap sums read 1.2026 pF at tt against 8 units of 150 fF, and follow the wcs and bcs capacitors
+at the other corners. What we checked by hand on the raw files of these runs (scripts not kept):
+
+- Source impedance: the tt deck with 1 ohm in place of 100 ohm a side reads 58.84, 58.33 and
+  58.27 dB.
+- Input node at the sampling instants: v(inp) - v(inn) read at the six Pe falling edges and
+  combined 1-3-3-1 gives 80.0 to 80.3 dB at tt, 79.6 to 81.2 dB at ss_cold and 82.1 to 83.3 dB at
+  ff_hot; the ideal source read at the same instants gives 81.4 to 82.7 dB. The edges and the
+  input node therefore hold about 80 dB, and the loss arises between the input switches and the
+  summing node.
+- Charge outside the I windows: under 1 aC reaches the virtual ground between windows at tt.
+
+The cause is not found, and the loss stays open beside the alias_rejection row.
 
 The floor run (bench skew_floor, the same deck without the 36.5 MHz tone) reads what the method
-takes for an alias when there is none. SKEW_FLOOR
+takes for an alias when there is none: 82.33 dB at tt, 84.20 dB at ss_cold and 92.06 dB at ff_hot.
+Near the ideal 82.7 dB the method could not tell a good sampler from a floor-limited one; the
+58 dB readings sit more than 24 dB above it.
 
 Stage-2 ramp
 ------------
