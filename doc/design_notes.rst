@@ -323,3 +323,14 @@ starts of 0.6 to 0.7 V and 0.2 to 0.3 V at that crossing with development copies
 both found the nodes near 0.49 and 0.50 V. With the 63 um sinks the same copy reads a phase
 margin of 77.5 deg there, with the CMFB nodes at 0.50 V and both output common modes 5 to 8 mV
 below vcmo (schematic).
+
+Alias rejection through the real drivers
+----------------------------------------
+
+The skew run outside CI (``make skew``) feeds a 36.5 MHz tone through 100 ohm, the bias, the phase
+drivers, the bootstraps and the whole sampler into a virtual ground. The rejection of its alias
+read 58.35 dB at tt, 57.05 dB at ss_cold and 62.02 dB at ff_hot, where the taps bench reads 81.1,
+77.9 and 73.9 dB from tap ratios without mismatch. Pe skew is 0.09 to 0.21 ps, the reading's floor
+without the tone is 82 to 92 dB, a 1 ohm source changes nothing, and the input node read at the
+real Pe edges holds about 80 dB, so the loss arises between the input switches and the summing
+node. Its cause is not found and there is no fix yet (schematic, see the verification note).
