@@ -333,4 +333,14 @@ read 58.35 dB at tt, 57.05 dB at ss_cold and 62.02 dB at ff_hot, where the taps 
 77.9 and 73.9 dB from tap ratios without mismatch. Pe skew is 0.09 to 0.21 ps, the reading's floor
 without the tone is 82 to 92 dB, a 1 ohm source changes nothing, and the input node read at the
 real Pe edges holds about 80 dB, so the loss arises between the input switches and the summing
-node. Its cause is not found and there is no fix yet (schematic, see the verification note).
+node. Its cause is not found and there is no fix yet (schematic; "Verification runs outside CI",
+section "Pe skew and alias rejection").
+
+Short 14 dB step at ff_low
+--------------------------
+
+At ff with bcs passives, 85 C and 1.08 V (``make crossings``, after the OTA and bias rework) the
+settle bench's 14 dB step came out 0.9694 of the capacitor ratio, under the bench's 0.97 floor,
+so settling prints 999 there. The held output is flat and the 0 dB step reads 0.9824, so the step
+is short, not slow. The cause is not traced and there is no fix yet; OTA1's open-loop gain is the
+first suspect (schematic; "Verification runs outside CI", section "Crossing corners").

@@ -32,57 +32,70 @@ Name    Devices    Supply  Temp   Passives  Why
 ======  =========  ======  =====  ========  ===============================================
 ss_hot  ss         1.08 V  85 C   wcs       slow devices at the hot end
 ff_low  ff         1.08 V  85 C   bcs       fast devices on the low supply
-ss_bcs  ss         1.08 V  -40 C  bcs       least headroom, small passives (constant-gm rppd low)
+ss_bcs  ss         1.08 V  -40 C  bcs       least headroom with small passives
 ff_wcs  ff         1.32 V  85 C   wcs       most leakage with the largest loads
 ======  =========  ======  =====  ========  ===============================================
 
 Corner parameters are vddd = vdd, vcm 0.6 V, vrefp 0.85 V and vrefn 0.35 V. The benches are ron,
 flash (two mismatch draws, the fewest signoff takes), taps (nominal), settle, loop and startup.
 verify/crossings_table.py prints every figure of every run and marks each one that misses a row
-of the specification. Selected figures (draws of the flash separated by a slash):
+of the specification. The figures below are from ``make crossings`` on the circuit after the OTA
+and bias rework (schematic, estimated wire loads). Every figure of the run is in "Crossing
+corners, every figure" below; a selection (draws of the flash separated by a slash, a miss in
+bold):
 
 ==============================  ===========  ===========  ===========  ===========  ========
 Figure                          ss_hot       ff_low       ss_bcs       ff_wcs       Row
 ==============================  ===========  ===========  ===========  ===========  ========
-settle.settle_ns (14 dB)        **19.88**    12.45        15.67        14.70        <= 18
-settle.settle_0db_ns            11.29        6.76         9.82         8.03
-settle.tau_14db_ns              2.84         1.80         2.10         2.12
-loop.phase_margin_deg           84.5         84.3         **0**        85.1         >= 60
-loop.cmfb_search_ok             1            1            **0**        1
-loop.gain_margin_db             23.5         22.1         22.2         23.0
-flash.threshold_error_mv        5.6 / 6.9    4.4 / 4.3    4.4 / 5.6    4.4 / 4.4    <= 20
-taps.alias_rejection_db         80.8         76.6         77.7         71.0         >= 60
-taps.alias_rejection_high_db    82.1         80.9         81.9         81.5
-taps.vboost_min_v               1.044        1.048        1.050        1.056
-startup.settle_us               0.29         0.32         0.24         0.35         <= 2
-startup.design_unit_ua          5.02         7.96         4.01         7.47
+settle.settle_ns (14 dB)        **19.58**    **999**      11.51        16.28        <= 18
+settle.settle_0db_ns            10.14        6.51         6.51         8.04
+settle.tau_14db_ns              2.83         999          1.63         2.39
+settle.step_ratio_14db          0.9738       **0.9694**   0.9860       0.9732       bench
+settle.step_ratio_0db           0.9854       0.9824       0.9936       0.9845       bench
+settle.out_cm_from_vcmo (mV)    -4.65        8.21         -8.71        3.60
+loop.phase_margin_deg           84.41        83.94        77.52        86.78        >= 60
+loop.cmfb_search_ok             1            1            1            1
+loop.gain_margin_db             18.86        17.81        17.50        18.59
+flash.threshold_error_mv        4.35 / 6.91  0.63 / 3.13  0.63 / 3.13  1.85 / 4.37  <= 20
+taps.alias_rejection_db         80.74        79.02        79.52        75.70        >= 60
+taps.alias_rejection_high_db    81.92        80.15        82.45        81.12
+taps.vboost_min_v               1.042        1.047        1.051        1.051
+startup.settle_us               0.27         0.29         0.21         0.32         <= 2
+startup.design_unit_ua          4.49         7.13         5.16         6.11
 ron.ron_bootstrapped_ohm        166          126          167          121
 ron.ron_boosted_ohm             387          221          511          205
 ron.ron_plain_vrefn_ohm         258          167          301          95
 ron.ron_pmos_vrefp_ohm          450          272          439          272
+ron.ron_tgate_midrail_ohm       1626         442          5505         271
 ==============================  ===========  ===========  ===========  ===========  ========
+
+"bench" marks the settle bench's own check that the step has 0.97 to 1.0 of the size the
+capacitor ratio gives; a mode that fails it prints 999 for its settling time and tau. The flash
+row is judged at 3 sigma of 30 seeds; two draws cannot give that, so their figures are checked
+against its limit one by one.
 
 Two rows are missed:
 
-- Settling at ss_hot: 19.88 ns in 14 dB mode against 18 ns (tau 2.84 ns). The bias unit current
-  is 5.0 uA there, as at tt, but the slow devices at 85 C leave OTA1 short of gm. This is the open
-  settling item of the design notes, and ss_hot is now a second corner that fails it.
-- Phase margin at ss_bcs: the loop bench prints 0 because its CMFB operating-point search did not
-  converge (cmfb_search_ok 0, errors of 27 to 40 mV against 1 mV). The margins it computed anyway
-  are 81 to 126 degrees, and the settle bench finds its operating point at the same corner (output
-  common mode 0.557 V). The loop bench searches the CMFB node between 0.2 and 0.7 V only; at ss_bcs
-  the node sits outside that window. This is the bench's window, not the loop, as far as these runs
-  show, but the row fails until the bench searches wider.
+- Settling at ss_hot: 19.58 ns in 14 dB mode against 18 ns (tau 2.83 ns), where the earlier OTA
+  read 19.88 ns. The unit bias current is 4.49 uA there. This is the open settling item of the
+  design notes, and ss_hot is a corner that still fails it.
+- Settling at ff_low: the settle bench prints 999 because the 14 dB step came out 0.9694 of the
+  capacitor ratio, under the bench's 0.97 floor. The 0 dB mode settles in 6.51 ns with a ratio of
+  0.9824, and the other crossing corners give 14 dB ratios of 0.973 to 0.986. The held output is
+  settled (the bench's end-slope check passed), so the step is short, not slow. We have not traced
+  it; OTA1's open-loop gain, already an open item, is the first suspect, not yet checked. The
+  earlier OTA settled here in 12.45 ns.
 
-The nominal 0 dB alias rejection falls to 71.0 dB at ff_wcs, from 80.8 dB at ss_hot. The row is
-judged on the 20-seed mismatch run, so ff_wcs keeps 11 dB for mismatch where tt keeps about 20 dB.
-Every block works at every crossing corner: the flash decides, the bias starts in 0.24 to 0.35 us
-and vboost holds above 1.04 V.
+The loop bench's CMFB search, which failed at ss_bcs with the earlier OTA, now holds its node
+there (0.50 V) and reads 77.52 deg. The nominal 0 dB alias rejection falls to 75.70 dB at ff_wcs,
+from 80.74 dB at ss_hot; the row is judged on the 20-seed mismatch run, so ff_wcs keeps about
+16 dB for mismatch where tt keeps about 21 dB. Every other block works at every crossing corner:
+the flash decides, the bias starts in 0.21 to 0.32 us and vboost holds above 1.04 V.
 
-Wall time a run (upper bound on CPU): startup 940 to 1075 s, settle 117 to 122 s, flash 90 to
-116 s a draw, taps 70 to 104 s, loop 26 to 71 s, ron under 1 s. The first run of the target was
-started before verify/cpu.py existed, so its total CPU is not recorded; the sum of wall times is
-about 92 minutes.
+Wall time a run (upper bound on CPU): startup 498 to 573 s, settle 92 to 103 s, flash 24 to 29 s
+a draw, taps 54 to 72 s, loop 23 to 38 s, ron under 1 s. The whole target took 3072 CPU seconds
+and 1543 s of wall time with two runs at once (build/crossings_sim.txt); the ron runs add under
+2 s.
 
 Oxide stress
 ------------
@@ -298,6 +311,14 @@ nominal value. The spreads below say which run gave them; all are schematic figu
 MISMATCH_SPREADS: the seed-to-seed sigma signoff prints beside alias_rejection_db at tt, ss_cold
 and ff_hot and beside threshold_error_mv and the trip figures at tt, ss_cold and ff_hot, from the
 next CI run (``signoff run signoff/watfold.toml``), go here.
+
+Crossing corners, every figure
+------------------------------
+
+Every figure ``make crossings`` printed, as build/crossings.rst, with the row it is judged on where
+the specification has one. run_wall_s is each run's wall time from its files.
+
+.. include:: crossings_figures.rst
 
 Not run
 -------

@@ -3,7 +3,10 @@ import sys
 import tomllib
 from pathlib import Path
 
-RUNS = [Path(path) for path in sys.argv[1:]] or [Path("build/crossings/sim/spec")]
+# --rst prints the table as reStructuredText for the verification note
+RST = "--rst" in sys.argv[1:]
+BULLET = "- " if RST else ""
+RUNS = [Path(path) for path in sys.argv[1:] if path != "--rst"] or [Path("build/crossings/sim/spec")]
 LIMITS = Path("signoff/watfold.limits.toml")
 CORNERS = ("ss_hot", "ff_low", "ss_bcs", "ff_wcs")
 BENCHES = ("ron", "flash", "taps", "settle", "loop", "startup")
@@ -47,6 +50,19 @@ def failures(folder):
     return lines
 
 
+def print_rst(lines):
+    """Simple table; an empty cell prints as '-' so no row reads as a continuation."""
+    lines = [[cell or "-" for cell in line] for line in lines]
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    print(rule)
+    for index, line in enumerate(lines):
+        print("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip())
+        if index == 0:
+            print(rule)
+    print(rule)
+
+
 def rows():
     spec = tomllib.loads(LIMITS.read_text())["spec"]
     return {row["figure"]: row for row in spec if not row.get("stretch")}
@@ -75,8 +91,7 @@ def main():
                 notes += [f"{bench} {label}: {line}" for line in failures(folder)]
 
     # one column a corner; mismatch draws share a cell
-    print("| Figure | " + " | ".join(CORNERS) + " | Row |")
-    print("|---|" + "---|" * (len(CORNERS) + 1))
+    lines = [["Figure", *CORNERS, "Row"]]
     misses = []
     for figure in sorted(table):
         row = limits.get(figure)
@@ -94,16 +109,21 @@ def main():
                     misses.append(f"{figure} = {value:.4g} at {label} against {bound} ({row['name']})")
                 texts.append(text)
             cells.append(" / ".join(texts) or "-")
-        print(f"| {figure} | " + " | ".join(cells) + f" | {bound} |")
+        lines.append([figure, *cells, bound])
+    if RST:
+        print_rst(lines)
+    else:
+        for line in lines[:1] + [["---"] * len(lines[0])] + lines[1:]:
+            print("| " + " | ".join(line) + " |")
     print()
     for line in missing:
-        print(f"MISSING {line}")
+        print(f"{BULLET}MISSING {line}")
     for line in misses:
-        print(f"MISSES ROW {line}")
+        print(f"{BULLET}MISSES ROW {line}")
     for line in notes:
-        print(f"NOTE {line}")
+        print(f"{BULLET}NOTE {line}")
     if not misses and not missing:
-        print("every figure with a row of the specification meets it at every crossing corner")
+        print(f"{BULLET}every figure with a row of the specification meets it at every crossing corner")
     if missing:
         sys.exit(1)
 
