@@ -282,6 +282,8 @@ loop     tt      84.2 deg, gain margin 18.1 dB                40
 loop     ss_cold 80.3 deg, 18.3 dB                            34
 loop     ff_hot  84.8 deg, 17.7 dB                            30
 startup  tt      0.267 us                                     568
+startup  ss_cold 0.213 us                                     534
+startup  ff_hot  0.293 us                                     575
 ======== ======= ============================================ =====
 
 Settling meets 18 ns at every corner but misses the 15 ns aim at ss_cold in 14 dB mode. At the
@@ -309,8 +311,24 @@ Attempt CMFB share of sink Settle bench, ss_cold / ff_hot Loop bench, ss_cold / 
 The settle bench columns give the worse of the two gain modes, and the loop bench columns the
 worst of its three copies. With 63 um the CMFB node sits at nbias at tt (0.4221 V against
 0.4220 V), and the settle bench reads within 0.3 mV of vcmo there. OTA2 is unchanged and reads
--6.7, +1.4 and +7.3 mV in the loop bench. In the startup bench at tt the running modulator
-ends with OTA1 at +2.5 mV and OTA2 at +7.3 mV from vcmo.
+-6.7, +1.4 and +7.3 mV in the loop bench.
+
+The startup bench runs the whole modulator, where both output common modes sit higher:
+
+======= ============== ==============
+Corner  OTA1 from vcmo OTA2 from vcmo
+======= ============== ==============
+ss_cold -8.3 mV        -3.5 mV
+tt      +2.5 mV        +7.3 mV
+ff_hot  +11.8 mV       +16.2 mV
+======= ============== ==============
+
+OTA2 at ff_hot stays 1.2 mV outside the 15 mV we aim for, inside the row's 20 mV. Widening its
+CMFB sinks from 14.5 to 15.6 um brought it to +7.5 mV there (loop bench -13.3, -6.2 and -1.8 mV
+at ss_cold, tt and ff_hot), but the settle bench at ss_cold then failed its own check in 0 dB
+mode: OTA1's output common mode started 67 mV high and still moved 1.75 mV over the two loop
+cycles before the step, against 1 mV. In that bench the second integrator has no loop and sits
+at about 1.02 V differential, so its state reaches OTA1 through C2. We kept 14.5 um.
 
 Loop bench CMFB search out of its window
 ----------------------------------------
@@ -323,6 +341,46 @@ starts of 0.6 to 0.7 V and 0.2 to 0.3 V at that crossing with development copies
 both found the nodes near 0.49 and 0.50 V. With the 63 um sinks the same copy reads a phase
 margin of 77.5 deg there, with the CMFB nodes at 0.50 V and both output common modes 5 to 8 mV
 below vcmo (schematic).
+
+Second integrator railed in the settle bench
+--------------------------------------------
+
+The settle bench drove DAC2 from DAC1's code lines, and DAC1 holds full code before the step to
+balance the full-scale input. DAC2 then added a full-code charge every cycle with no loop to take
+it back, so y2 sat near 1.09 V differential with OTA2 out of its working range, a state that
+reaches OTA1 through C2. That is not the load OTA1 sees in the running modulator, where the loop
+holds y2 near zero.
+
+The bench now crosses the a and b lines of DAC2's elements 2 and 3, so DAC2 reads code 2 at either
+DAC1 code. Its charge is then zero, C2 only adds twice the small y1 of each cycle, and every code
+line still drives the same gates. A mode now also fails unless y2 stayed within 0.3 V of zero
+(differential) over the frame before the step. Its largest excursion there reads 16 to 53 mV (worse
+mode). With the old wiring and the new check, the bench at tt reads 1.09 V there in both modes and
+fails both (999).
+
+Schematic figures from `signoff sim signoff/watfold.toml settle --corner C -j 1`. The before
+columns at ss_cold and ff_hot come from the bench as it was, rerun here, and repeat the figures of
+"OTA slewing and bias spread" above, which also gives tt. CPU seconds are for the run after the
+change.
+
+======= ============ =========== =========== ========== ========== ====== =====
+Corner  14 dB before 14 dB after 0 dB before 0 dB after Step ratio Max y2 CPU s
+======= ============ =========== =========== ========== ========== ====== =====
+tt      13.04 ns     13.19 ns    6.73 ns     6.78 ns    0.980      38 mV  98
+ss_cold 16.04 ns     16.33 ns    9.03 ns     9.13 ns    0.986      16 mV  92
+ff_hot  11.18 ns     11.01 ns    5.54 ns     5.48 ns    0.973      53 mV  106
+======= ============ =========== =========== ========== ========== ====== =====
+
+The step ratio is the 14 dB mode's, the lower of the two, and at ss_cold and ff_hot it did not move
+with the change. At ff_hot it sits 0.3% above the bench's 0.97 floor. The shortfall of 2.7% matches
+OTA1's open-loop gain of about 40 dB at a feedback factor near 0.4.
+
+Settling still meets 18 ns at every corner, and misses the 15 ns aim at ss_cold by more than
+before. We have not isolated the path by which OTA2's state moves OTA1's settling. OTA2 now works
+through its I phase, and it shares bias lines, vcmi and the supply with OTA1.
+
+OTA1's output common mode over the two loop cycles before the step reads -12.3 mV from vcmo at
+ss_cold and +9.8 mV at ff_hot (worse mode), against -12.0 and +10.6 mV before.
 
 Alias rejection through the real drivers
 ----------------------------------------
