@@ -138,8 +138,8 @@ peaks and vboost stayed within 10% of 1.1 V. The largest figure on a switch of t
 vboost was held at min(vddd, 1.1 V). The +3.5 dBFS overload raises the sampler figures by at most
 58 mV over the blocker case, and the boost cells by under 1 mV.
 
-The run reads Vgs, Vgd and Vds only. The bias and the phase drivers sit between vddd and ground
-and are not in the table.
+The run reads Vgs, Vgd and Vds only, not the gate to bulk. The bias and the phase drivers never
+see more than their own supply and are not in the table.
 
 CPU: 1345 s for both cases, 684 s of wall time (build/stress.txt, verify/cpu.py).
 
@@ -323,4 +323,10 @@ the specification has one. run_wall_s is each run's wall time from its files.
 Not run
 -------
 
-The modulator run that toggles gain_hi mid-run (review item R7) was not run.
+- The modulator run that toggles gain_hi mid-run (review item R7).
+- The skew run in 14 dB mode; ``make skew`` runs 0 dB mode only.
+- The stress and skew runs on the circuit after the OTA and bias rework. They ran before it. Their
+  decks hold neither OTA, and the rework changed only the core of wf_bias, not the circuits that
+  make vboost and vcmi.
+- The stage-2 ramp after the rework; its figures are from the earlier circuit.
+- The seed-to-seed spreads of the CI run (MISMATCH_SPREADS above).
