@@ -398,7 +398,7 @@ Short 14 dB step at ff_low
 --------------------------
 
 At ff with bcs passives, 85 C and 1.08 V (``make crossings``, after the OTA and bias rework) the
-settle bench's 14 dB step came out 0.9694 of the capacitor ratio, under the bench's 0.97 floor,
+settle bench's 14 dB step came out 0.9695 of the capacitor ratio, under the bench's 0.97 floor,
 so settling prints 999 there. The held output is flat and the 0 dB step reads 0.9824, so the step
 is short, not slow. The cause is not traced and there is no fix yet; OTA1's open-loop gain is the
 first suspect (schematic; "Verification runs outside CI", section "Crossing corners").

@@ -40,19 +40,21 @@ Corner parameters are vddd = vdd, vcm 0.6 V, vrefp 0.85 V and vrefn 0.35 V. The 
 flash (two mismatch draws, the fewest signoff takes), taps (nominal), settle, loop and startup.
 verify/crossings_table.py prints every figure of every run and marks each one that misses a row
 of the specification. The figures below are from ``make crossings`` on the circuit after the OTA
-and bias rework (schematic, estimated wire loads). Every figure of the run is in "Crossing
+and bias rework, with the settle bench that holds DAC2 at code 2 (schematic, estimated wire
+loads). Every figure of the run is in "Crossing
 corners, every figure" below; a selection (draws of the flash separated by a slash, a miss in
 bold):
 
 ==============================  ===========  ===========  ===========  ===========  ========
 Figure                          ss_hot       ff_low       ss_bcs       ff_wcs       Row
 ==============================  ===========  ===========  ===========  ===========  ========
-settle.settle_ns (14 dB)        **19.58**    **999**      11.51        16.28        <= 18
-settle.settle_0db_ns            10.14        6.51         6.51         8.04
-settle.tau_14db_ns              2.83         999          1.63         2.39
-settle.step_ratio_14db          0.9738       **0.9694**   0.9860       0.9732       bench
-settle.step_ratio_0db           0.9854       0.9824       0.9936       0.9845       bench
-settle.out_cm_from_vcmo (mV)    -4.65        8.21         -8.71        3.60
+settle.settle_ns (14 dB)        **19.98**    **999**      11.76        16.15        <= 18
+settle.settle_0db_ns            10.28        6.35         6.59         7.99
+settle.tau_14db_ns              2.91         999          1.68         2.34
+settle.step_ratio_14db          0.9739       **0.9695**   0.9860       0.9732       bench
+settle.step_ratio_0db           0.9855       0.9824       0.9935       0.9845       bench
+settle.y2_max_14db_v (mV)       16.7         43.2         18.7         34.2         bench
+settle.out_cm_from_vcmo (mV)    -5.14        7.94         -8.91        2.67
 loop.phase_margin_deg           84.41        83.94        77.52        86.78        >= 60
 loop.cmfb_search_ok             1            1            1            1
 loop.gain_margin_db             18.86        17.81        17.50        18.59
@@ -69,19 +71,21 @@ ron.ron_pmos_vrefp_ohm          450          272          439          272
 ron.ron_tgate_midrail_ohm       1626         442          5505         271
 ==============================  ===========  ===========  ===========  ===========  ========
 
-"bench" marks the settle bench's own check that the step has 0.97 to 1.0 of the size the
-capacitor ratio gives; a mode that fails it prints 999 for its settling time and tau. The flash
+"bench" marks the settle bench's own checks: the step has 0.97 to 1.0 of the size the capacitor
+ratio gives, and y2 stays within 0.3 V of zero before it (the table gives the 14 dB mode's); a
+mode that fails one prints 999 for its settling time and tau. The flash
 row is judged at 3 sigma of 30 seeds; two draws cannot give that, so their figures are checked
 against its limit one by one.
 
 Two rows are missed:
 
-- Settling at ss_hot: 19.58 ns in 14 dB mode against 18 ns (tau 2.83 ns), where the earlier OTA
+- Settling at ss_hot: 19.98 ns in 14 dB mode against 18 ns (tau 2.91 ns), where the earlier OTA
   read 19.88 ns. The unit bias current is 4.49 uA there. This is the open settling item of the
   design notes, and ss_hot is a corner that still fails it.
-- Settling at ff_low: the settle bench prints 999 because the 14 dB step came out 0.9694 of the
-  capacitor ratio, under the bench's 0.97 floor. The 0 dB mode settles in 6.51 ns with a ratio of
-  0.9824, and the other crossing corners give 14 dB ratios of 0.973 to 0.986. The held output is
+- Settling at ff_low: the settle bench prints 999 because the 14 dB step came out 0.9695 of the
+  capacitor ratio, under the bench's 0.97 floor. The 0 dB mode settles in 6.35 ns with a ratio of
+  0.9824, and the other crossing corners give 14 dB ratios of 0.973 to 0.986. y2 stayed within
+  43 mV of zero before the step, well inside the bench's 0.3 V. The held output is
   settled (the bench's end-slope check passed), so the step is short, not slow. We have not traced
   it; OTA1's open-loop gain, already an open item, is the first suspect, not yet checked. The
   earlier OTA settled here in 12.45 ns.
@@ -92,9 +96,9 @@ from 80.74 dB at ss_hot; the row is judged on the 20-seed mismatch run, so ff_wc
 16 dB for mismatch where tt keeps about 21 dB. Every other block works at every crossing corner:
 the flash decides, the bias starts in 0.21 to 0.32 us and vboost holds above 1.04 V.
 
-Wall time a run (upper bound on CPU): startup 498 to 573 s, settle 92 to 103 s, flash 24 to 29 s
-a draw, taps 54 to 72 s, loop 23 to 38 s, ron under 1 s. The whole target took 3072 CPU seconds
-and 1543 s of wall time with two runs at once (build/crossings_sim.txt); the ron runs add under
+Wall time a run (upper bound on CPU): startup 535 to 580 s, settle 98 to 115 s, flash 23 to 27 s
+a draw, taps 59 to 94 s, loop 27 to 45 s, ron under 1 s. The whole target took 3292 CPU seconds
+and 1660 s of wall time with two runs at once (build/crossings_sim.txt); the ron runs add under
 2 s.
 
 Oxide stress
