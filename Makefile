@@ -3,7 +3,7 @@ CONFIG := signoff/watfold.toml
 PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all rtl sim test pytest rtl-bench signoff pending ron crossings stress skew stage2-ramp clean
+.PHONY: all rtl sim test pytest rtl-bench signoff pending ron crossings stress skew stage2-ramp clean layout layout-png
 
 all: rtl
 
@@ -23,9 +23,13 @@ pytest:
 rtl-bench:
 	bash rtl/run_bench.sh
 
-# the pending list is printed whatever the verdict
-signoff: rtl
-	$(SIGNOFF) run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# Both configurations run whole, the drawn array alone first; the pending list is printed whatever
+# the verdicts. watfold.toml simulates the extracted array in every bench that holds it.
+signoff: rtl layout
+	status=0; \
+	$(SIGNOFF) run signoff/sampler.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -34,6 +38,17 @@ pending:
 # switch on-resistance of every class at every corner
 ron:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) ron --corner $$corner; done
+
+# sampling array layout, from the kit's PCells
+KLAYOUT ?= klayout
+KLAYOUT_ENV := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+layout: build/gds/wf_sampler.gds
+
+build/gds/wf_sampler.gds: layout/wf_sampler.py
+	$(KLAYOUT_ENV) $(KLAYOUT) -zz -n sg13g2 -r layout/wf_sampler.py
+
+layout-png: build/gds/wf_sampler.gds
+	$(PYTHON) layout/plot_layout.py build/gds/wf_sampler.gds doc/wf_sampler_layout.png
 
 # RUNS OUTSIDE CI
 # Each writes its figures and CPU seconds to a file under build/; doc/verification.rst records them.
