@@ -24,7 +24,8 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - Every switch on such a node is a boosted NMOS (gate at vcm + vboost).
      - ``benches/ron.sp`` at every corner (``make ron``); wf_stage2 ramp at ss_cold; startup.
      - Ron run at the three corners (doc/porting.rst). The startup bench runs at every corner in CI
-       from uncharged CMFB capacitors. The stage-2 ramp is not run.
+       from uncharged CMFB capacitors. ``make stage2-ramp`` at ss_cold reads a 0.53 mV error after
+       gain and offset over the 0.4 to 0.7 V ramp (doc/verification.rst).
    * - R2
      - blocking
      - Shorted plates move no common-mode charge, so the OTA1 summing node drifts to about 0.5 V
@@ -39,21 +40,24 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - All Pe falling edges cut from one buffered clk75 edge; skew at most 3 ps.
      - Skew run with the real drivers (make target).
      - wf_phasedrv cuts every Pe line from the one buffered clock through identical gates with
-       equal wire loads. The skew run is not built, pending.
+       equal wire loads. ``make skew`` reads 0.09 to 0.21 ps of Pe skew at the three corners
+       (1.66 ps in the worst frame). The same run rejects a real 36.5 MHz tone by only 57.05 to
+       62.02 dB, a loss between the input switches and the summing node that is pending.
    * - R4
      - serious
      - OTA1 settling in 14 dB mode at ss_cold with wcs caps needs 19 to 21 ns.
      - gm at least 4.3 mS at ss_cold, OTA1 1.35 mW.
      - settle at every corner, with tau.
-     - settle in CI with the whole array: met at tt and ff_hot, 22.1 ns at ss_cold (tau 2.86 ns),
-       pending.
+     - Met at every corner after the OTA rework (review item V9): 17.26 ns at ss_cold with the
+       extracted array (tau 2.47 ns); see the README for the CI run.
    * - R5
      - serious
      - A booster referred to vddd gives 1.57 to 1.70 V across oxide at ff_hot.
      - Boost capacitors charge to vboost = min(vddd, about 1.1 V).
      - Oxide-stress run at ff_hot with a blocker (make target).
      - wf_bias makes vboost. A development deck of the single cells at ff_hot read at most 1.64 V
-       across any oxide. The stress run is not built, pending.
+       across any oxide. ``make stress`` at ff_hot with a +3.5 dBFS input and with a blocker reads
+       at most 1.482 V on any of 348 devices, against 1.65 V (doc/verification.rst).
    * - R6
      - serious
      - Whole-modulator and mismatch runs exceed the CI time.
@@ -121,14 +125,17 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - settle accepted a 34 dB OTA, a short Cint and an inverted step.
      - Signed step, ratio 0.97 to 1.0 of Cs/Cint.
      - settle at every corner.
-     - Done in benches/settle.sp.
+     - Done in benches/settle.sp. With the extracted array the step reads 0.974 (ff_hot) to 0.988
+       (ss_cold) of Cs/Cint in 14 dB mode (``signoff sim signoff/watfold.toml settle --corner C``).
    * - V4
      - serious
      - settle fell back to a transient operating point and stepped with the CMFB still moving.
      - DC path for the CMFB node, output common mode still within 1 mV over two cycles before the
        step.
      - settle at every corner.
-     - Done in benches/settle.sp.
+     - Done in benches/settle.sp. The bench also holds the second integrator near zero and, with
+       the extracted array, takes a steady pre-step ramp of up to 5% of the step a frame in place
+       of a still output (Design notes, "Settle bench ramp with the extracted taps").
    * - V5
      - serious
      - The bias start-up time was taken against the run's own final current.
@@ -155,15 +162,19 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - Preamp in triode at ff_hot.
      - Vds at least Vdsat + 0.1 V at every corner.
      - flash at every corner; crossings.
-     - Done in wf_comparator; the crossings are not run, pending.
+     - Done in wf_comparator. The flash bench prints the preamp's Vds at its decision; ``make
+       crossings`` reads 332 to 474 mV at the four crossing corners (doc/verification.rst), and
+       the comparators decide at every crossing corner.
    * - V9
      - serious
      - OTA1 settling is slew- and recovery-limited at ss_cold.
      - Move tail current into the cascode branches within the power budget.
      - settle at every corner; power at tt.
-     - Done: the top sources carry 1.04 times an input device's current at tt. settle reads
-       13.04, 16.04 and 11.18 ns at tt, ss_cold and ff_hot (Design notes, "OTA slewing and bias
-       spread"). Power at tt waits for the whole-modulator run.
+     - Done: the top sources carry 1.04 times an input device's current at tt. With the extracted
+       array settle reads 14.11, 17.26 and 11.87 ns at tt, ss_cold and ff_hot in 14 dB mode, and
+       the whole modulator draws 2.23 mW at tt (``signoff sim signoff/watfold.toml settle`` and
+       ``modulator``, README for the CI figures). Settling misses the 15 ns aim at ss_cold and
+       the crossing ss_hot misses the 18 ns row (19.58 ns, schematic array), pending.
    * - V10
      - serious
      - The constant-gm current moves -45% and +59% over the corners.
@@ -171,7 +182,8 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - startup and settle at every corner; crossings.
      - Done in part: an rsil core in weak inversion moves the unit current -31% and +37%
        (3.96, 5.74 and 7.85 uA). startup reads 0.213, 0.267 and 0.293 us at ss_cold, tt and
-       ff_hot. The crossings are not run, pending.
+       ff_hot. ``make crossings`` reads 4.49 to 7.13 uA of design current at the four crossing
+       corners and a start-up within 0.21 to 0.32 us (doc/verification.rst).
    * - V11
      - minor
      - The CMFB node must sit off nbias, so the output common mode misses vcmo by up to 51 mV.

@@ -89,8 +89,10 @@ record. The sequencer runs in d_cosim, so its own supply current is not in it (r
 `layout/wf_sampler.py` places the 240 cap_cmim units, a ring of dummies and the 144 switches from
 the kit's PCells and writes build/gds/wf_sampler.gds (`make layout`). Each set and side owns two
 columns of ten units; the N columns mirror the P columns about the array's centre line, so the
-differential groups of every set share one x centroid. A vssa shield runs beside every bus, and each
-bootstrapped gate port sits at its own two switches (see the design notes). doc/wf_sampler_layout.png
+differential groups of every set share one x centroid. Each plate short is two switches in series,
+one under each side, so that the N plates see the P plates' wiring. A vssa shield runs beside every
+bus, and each bootstrapped gate port sits at its own two switches (see the design notes). The sets
+are not interleaved and b1 and b3 do not share a centroid in y, which stands in `signoff/pending`. doc/wf_sampler_layout.png
 is plotted from the GDS by `layout/plot_layout.py` (`make layout-png`).
 
 `signoff run signoff/sampler.toml` judges the array alone: KLayout DRC, LVS and capacitance
@@ -133,11 +135,15 @@ the pending list, which `make test` prints at the end.
 
 | Command | What it does |
 |---|---|
-| `make test` | what CI runs: pytest, the RTL bench, then `signoff run signoff/watfold.toml` whole, and the pending list |
+| `make test` | what CI runs: pytest, the RTL bench, the array's GDS, then `signoff run signoff/sampler.toml` and `signoff run signoff/watfold.toml` whole, and the pending list |
 | `make sim` | the whole modulator at typical in both modes, then its spectrum plot doc/spectrum_tt.png |
 | `make ron` | switch on-resistance of every class at every corner |
 | `make layout` | the sampling array's GDS, build/gds/wf_sampler.gds, from layout/wf_sampler.py in KLayout |
 | `make layout-png` | doc/wf_sampler_layout.png from that GDS |
+| `make crossings` | each block's shortest bench at four corners beyond the locked three (doc/verification.rst) |
+| `make stress` | largest Vgs, Vgd and Vds of the boost cells and the sampler at ff_hot with +3.5 dBFS |
+| `make skew` | Pe skew through the real drivers and the rejection of a real 36.5 MHz tone |
+| `make stage2-ramp` | stage-2 sampling of a slow ramp at ss_cold |
 
 Tools: ngspice 45 with the kit's OSDI models and d_cosim, Icarus Verilog 13, KLayout with the kit's
 PCells, Python 3.11 with numpy and pytest, and matplotlib for `make sim`'s and `make layout-png`'s
@@ -180,4 +186,5 @@ SIGNOFF OPEN) took 43 min 21 s of wall time and 327 CPU minutes on this 8-core m
 | watfold/ | measurement package (numpy) |
 | tests/ | pytest tests, tests/cases (inputs written by tests/cases/make_cases.py), tests/faults |
 | signoff/ | configuration, locked limits, pending list |
-| doc/ | design review, design notes, porting note, spectrum plot, layout plot |
+| verify/ | configurations and scripts of the runs outside CI |
+| doc/ | design review, design notes, porting note, verification runs, spectrum plot, layout plot |
