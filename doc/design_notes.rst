@@ -484,7 +484,8 @@ read 58.35 dB at tt, 57.05 dB at ss_cold and 62.02 dB at ff_hot, where the taps 
 77.9 and 73.9 dB from tap ratios without mismatch. Pe skew is 0.09 to 0.21 ps, the reading's floor
 without the tone is 82 to 92 dB, a 1 ohm source changes nothing, and the input node read at the
 real Pe edges holds about 80 dB, so the loss arises between the input switches and the summing
-node. Its cause is not found and there is no fix yet (schematic; "Verification runs outside CI",
+node. The sampler with joined plate shorts reads 57.70 dB at tt and 57.47 dB at ss_cold. Its
+cause is not found and there is no fix yet (schematic; "Verification runs outside CI",
 section "Pe skew and alias rejection").
 
 Short 14 dB step at ff_low

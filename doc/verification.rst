@@ -202,6 +202,21 @@ at the other corners. What we checked by hand on the raw files of these runs (sc
   summing node.
 - Charge outside the I windows: under 1 aC reaches the virtual ground between windows at tt.
 
+The sampler with each plate-short pair joined through a switch under each side, merged after
+these runs, keeps the loss. The skew bench alone (``signoff sim verify/runs.toml skew --corner C
+--out build/verify/skew2_C``, build/skew2_C.txt, no floor run) reads:
+
+==================================  ===================  ===================
+Figure                              tt                   ss_cold
+==================================  ===================  ===================
+pe_skew_ps, worst frame             0.21, 0.82           0.23, 1.25
+tap sum I1, I2, I3 (pF)             1.2098, 1.2097,      1.3335, 1.3334,
+                                    1.2097               1.3335
+alias rejection I1, I2, I3 (dB)     58.78, 58.66, 57.70  57.67, 57.47, 57.49
+**alias_rejection_db**              **57.70**            **57.47**
+CPU s                               1043                 1026
+==================================  ===================  ===================
+
 The cause is not found, and the loss stays open beside the alias_rejection row.
 
 The floor run (bench skew_floor, the same deck without the 36.5 MHz tone) reads what the method
@@ -333,4 +348,7 @@ Not run
   decks hold neither OTA, and the rework changed only the core of wf_bias, not the circuits that
   make vboost and vcmi.
 - The stage-2 ramp after the rework; its figures are from the earlier circuit.
+- The skew run at ff_hot and the floor runs on the sampler with the joined plate shorts.
+- The crossing corners with the settle bench's steady-ramp check, merged after the rerun; the
+  ratio floor of 0.97 that fails ff_low is the same in both.
 - The seed-to-seed spreads of the CI run (MISMATCH_SPREADS above).
