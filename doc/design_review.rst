@@ -174,7 +174,7 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
        array settle reads 14.11, 17.26 and 11.87 ns at tt, ss_cold and ff_hot in 14 dB mode, and
        the whole modulator draws 2.23 mW at tt (``signoff sim signoff/watfold.toml settle`` and
        ``modulator``, README for the CI figures). Settling misses the 15 ns aim at ss_cold and
-       the crossing ss_hot misses the 18 ns row (19.58 ns, schematic array), pending.
+       the crossing ss_hot misses the 18 ns row (19.98 ns, schematic array), pending.
    * - V10
      - serious
      - The constant-gm current moves -45% and +59% over the corners.
