@@ -6,6 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from watfold import rawfile  # noqa: E402
+from watfold.edges import crossings  # noqa: E402
 
 RAMP = (0.1e-6, 1.1e-6)             # y1 ramps between these instants
 RANGE_V = 0.6                       # differential swing of the ramp
@@ -18,13 +19,6 @@ def fail(reason):
     print(f"stage2 ramp check failed: {reason}")
     print("ramp_error_pct = 999")
     sys.exit(1)
-
-
-def crossings(time, trace, level, falling):
-    above = trace > level
-    edges = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
-    fraction = (level - trace[edges]) / (trace[edges + 1] - trace[edges])
-    return time[edges] + fraction * (time[edges + 1] - time[edges])
 
 
 def cumulative(time, current):

@@ -9,6 +9,7 @@ from decks import corner_value, environment  # noqa: E402
 
 sys.path.insert(0, str(decks.ROOT))
 from watfold import rawfile  # noqa: E402
+from watfold.edges import crossings  # noqa: E402
 
 CLOCK_FIRST = 5.025e-9              # 50% of the first clk75 rising edge of the deck
 CLOCK_PERIOD = 80e-9 / 6
@@ -31,14 +32,6 @@ def ideal_gain(frequency):
     """Magnitude of the 1-3-3-1 charge FIR at 75 MS/s, relative to DC."""
     delays = np.arange(len(TAPS))
     return abs(np.sum(TAPS * np.exp(-2j * np.pi * frequency * delays / FS_HZ))) / TAPS.sum()
-
-
-def crossings(time, trace, level, falling):
-    """Linearly interpolated crossing times of level, in one direction."""
-    above = trace > level
-    edges = np.nonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])[0]
-    fraction = (level - trace[edges]) / (trace[edges + 1] - trace[edges])
-    return time[edges] + fraction * (time[edges + 1] - time[edges])
 
 
 def pe_skew(vectors, level):
