@@ -497,7 +497,12 @@ Attempt                                                   Result
 3. symmetric plate shorts, shielded buses, short gates    59.90 dB worst of 20 seeds
 ========================================================  ================================
 
-The row stands in signoff/pending with this figure. The next step is a larger unit for the 0 dB
+The CI run (``signoff run signoff/watfold.toml``) reads the same 59.90 dB at ff_hot and 59.43 dB
+at ss_cold, also sample 20 in 0 dB mode, and 60.74 dB at tt. The array alone (``signoff run
+signoff/sampler.toml``, ideal gates) reads 64.0 dB at worst at every corner, so the loss comes
+with the real bootstraps and OTA1 around the extracted array.
+
+The row stands in signoff/pending with these figures. The next step is a larger unit for the 0 dB
 taps, which the architecture's mismatch budget (review item R10) would have to be rerun for.
 
 Alias rejection through the real drivers

@@ -5,8 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 each fault they could show, its severity, the fix in the plan and the test or run that covers
 it. The last column gives the status of that run in this landing. S1 is a later case found by
 reading the plan and the specification. V1 to V12 come from the review of the first landing,
-whose benches were rerun at tt and ss_cold. Figures are from the schematic, and "CI" means
-``signoff run signoff/watfold.toml`` as ``.ci/run`` calls it.
+whose benches were rerun at tt and ss_cold. Figures are from the schematic array unless the status says
+the extracted array, and "CI" means ``signoff run signoff/watfold.toml`` as
+``.ci/run`` calls it.
 
 .. list-table::
    :header-rows: 1
@@ -63,8 +64,8 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
      - Whole-modulator and mismatch runs exceed the CI time.
      - A CPU budget a bench.
      - CPU times in README.
-     - Recorded in the README. The modulator bench misses its 15-minute budget a mode (see README),
-       and the taps bench its 40 s a seed.
+     - Recorded in the README. In the CI run the modulator, taps, flash and settle benches miss
+       their budgets, and the whole run takes 46.5 minutes against the 30-minute aim, pending.
    * - R7
      - minor
      - hg moving at the cycle boundary lands inside I1.
@@ -203,6 +204,9 @@ whose benches were rerun at tt and ss_cold. Figures are from the schematic, and 
 Status of this landing
 ----------------------
 
-The whole modulator is in transistors and converts the 128-sample sine at typical. The verdict
-of ``signoff run signoff/watfold.toml`` and the rows still open are in the README and in
-``signoff/pending``.
+The whole modulator is in transistors with the sampling array drawn and extracted, and converts
+the 128-sample sine at every corner. In the CI run of commit 45ddbfd, ``signoff run
+signoff/sampler.toml`` ends SIGNOFF PASS and ``signoff run signoff/watfold.toml`` ends SIGNOFF OPEN.
+Its failing rows (alias rejection with the extracted array at ss_cold and ff_hot, and the rows of
+the model and the flow, which are not built) and the project's open items stand in
+``signoff/pending``. The README gives every figure by corner.

@@ -336,7 +336,14 @@ nominal value. The spreads below say which run gave them; all are schematic figu
   taps --corner ff_hot -j 3``: alias_rejection_db 59.90 to 75.71 dB (sigma 3.94) against 69.79 dB
   without mismatch (``--samples 0``); the 0 dB tap sum of I1 0.98479 to 0.98785 of design (sigma
   7.0e-4) and the I3 inner-to-outer ratio in 0 dB mode 2.9944 to 3.0014 (sigma 0.0023).
-- CI_SPREADS
+- The CI run of commit 45ddbfd (``.ci/run``, extracted array), spreads computed from the run
+  folders it left (values.csv and each flash run's log): alias_rejection_db of the taps bench
+  60.74 to 75.01 dB (sigma 3.85) at tt, 59.43 to 74.94 dB (sigma 3.68) at ss_cold and 59.90 to
+  75.71 dB (sigma 3.94) at ff_hot; the array alone (``signoff run signoff/sampler.toml``) 64.00 to
+  77.65 dB (sigma 3.44), 64.03 to 77.42 dB (3.39) and 63.98 to 77.48 dB (3.44).
+  threshold_error_mv of the flash 1.85 to 5.66 mV (sigma 1.13) at tt, 1.87 to 6.90 mV (1.22) at
+  ss_cold and 1.84 to 6.91 mV (1.45) at ff_hot, with the eight trip figures moving by a sigma of
+  2.2 to 2.9 mV. None of these sigmas is zero.
 
 Crossing corners, every figure
 ------------------------------

@@ -14,7 +14,7 @@ Decimation and Gain Control" (sections 3.1 to 3.3) from 1.58 V to 1.2 V (doc/por
 
 The whole modulator is in transistors: every analog block is sg13_lv MOS, cap_cmim, rppd and rsil, and
 the sequencer runs in ngspice under d_cosim (Icarus). It converts the 128-sample sine at every
-corner. The sampling array is drawn (layout/wf_sampler.py). The model and the logic flow come
+corner, with the sampling array drawn and extracted (layout/wf_sampler.py). The model and the logic flow come
 later, and every row that waits for them is open in `signoff/pending`.
 
 ## Top level
@@ -35,95 +35,97 @@ The output level is (q0 + q1 + q2 + q3 - 2) / 2 of full scale.
 
 ## Results
 
-The figures of this section are from the schematic, with estimated wire loads and no extracted
-layout. `signoff/watfold.toml` now simulates the extracted sampling array in every bench that holds
-it, and only the taps bench has been run with it so far (next section). They come
-from the run named beside them: `signoff run signoff/watfold.toml` (what CI runs), or one bench at
-one corner with `signoff sim signoff/watfold.toml BENCH --corner CORNER`.
+Every figure below comes from the CI run of commit 45ddbfd (`.ci/run` in a fresh clone with an
+empty HOME), which runs `signoff run signoff/sampler.toml` (verdict SIGNOFF PASS) and then
+`signoff run signoff/watfold.toml` (verdict SIGNOFF OPEN, every failing row in `signoff/pending`).
+"Extracted" means the drawn sampling array, extracted with its capacitance, with every other block
+from its schematic. "Schematic" means no block of the bench is drawn.
 
-| Row (limit) | Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| conversion_typical (within 0.3 dB at tt) | modulator.gain_0db_db | -0.095 | | | modulator |
-| conversion (within 0.5 dB) | modulator.gain_0db_db | -0.095 | +0.050 | -0.114 | modulator |
-| gain_step (14.0 +- 0.3 dB) | modulator.gain_step_db | 13.86 | 13.77 | 13.83 | modulator |
-| power (at most 2.8 mW at tt) | modulator.power_mw | 1.93 | | | modulator |
-| alias_rejection (at least 60 dB, 20 seeds) | taps.alias_rejection_db | 63.99 | 63.07 | 61.73 | taps |
-| settling (at most 18 ns) | settle.settle_ns | 14.31 | 22.13 (open) | 10.49 | settle |
-| phase_margin (at least 60 deg) | loop.phase_margin_deg | 84.2 | 83.7 | 84.6 | loop |
-| flash_threshold (at most 20 mV, 3 sigma of 30 seeds) | flash.threshold_error_mv | 7.63 | 11.33 (sim) | 6.55 (sim) | flash |
-| startup (at most 2 us) | startup.settle_us | 0.29 | 0.27 | 0.32 | startup |
-| logic_bench, logic_reset (0) | rtl.failures, rtl.unknown_outputs | 0, 0 | | | rtl |
-| sndr_0db, model_agreement, flow_slack, flow_violations | | open | open | open | not built, see `signoff/pending` |
+| Row (limit) | Figure | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| conversion_typical (within 0.3 dB at tt) | modulator.gain_0db_db | -0.027 | | | modulator | extracted |
+| conversion (within 0.5 dB) | modulator.gain_0db_db | -0.027 | +0.003 | -0.031 | modulator | extracted |
+| gain_step (14.0 +- 0.3 dB) | modulator.gain_step_db | 13.82 | 13.82 | 13.90 | modulator | extracted |
+| power (at most 2.8 mW at tt) | modulator.power_mw | 2.23 | | | modulator | extracted |
+| alias_rejection (at least 60 dB, worst of 20 seeds) | taps.alias_rejection_db | 60.74 | **59.43** (open) | **59.90** (open) | taps | extracted |
+| alias_rejection on the array alone (at least 60 dB, 20 seeds) | taps.alias_rejection_db | 64.00 | 64.03 | 63.98 | taps of sampler.toml | extracted |
+| settling (at most 18 ns) | settle.settle_ns | 14.11 | 17.26 | 11.87 | settle | extracted |
+| phase_margin (at least 60 deg) | loop.phase_margin_deg | 84.2 | 80.3 | 84.8 | loop | schematic |
+| flash_threshold (at most 20 mV, 3 sigma of 30 seeds) | flash.threshold_error_mv | 7.46 | 8.55 | 8.34 | flash | schematic |
+| startup (at most 2 us) | startup.settle_us | 0.240 | 0.213 | 0.267 | startup | extracted |
+| logic_bench, logic_reset (0) | rtl.failures, rtl.unknown_outputs | 0, 0 | | | rtl | RTL |
+| sndr_0db, model_agreement, flow_slack, flow_violations | | open | open | open | not built | |
 
-Margins and figures beside the rows, from the same CI run:
+The flash row at ss_cold and ff_hot is the project's flash_threshold_extremes row, the same figure
+and limit with its own 30 seeds, since the locked row draws its mismatch at tt alone. The array
+alone (sampler.toml) has ideal gates and an ideal virtual ground. DRC finds 0 violations, LVS
+matches 384 devices and 32 ports, and the layout fault unit_on_wrong_track is caught by LVS. The
+two circuit and logic faults of watfold.toml are caught: ota1_outputs_crossed by phase_margin
+(0 deg at every corner) and hg_outside_g by logic_bench.
+
+Alias rejection with the extracted array misses 60 dB on one seed of 20 at ss_cold and at ff_hot
+(sample 20 both times, 0 dB mode). It stands in `signoff/pending` with its attempts in the design
+notes.
+
+### Margins
+
+The project aims at alias rejection of at least 65 dB, settling of at most 15 ns, a phase margin
+of at least 65 deg, a flash error of at most 15 mV and a power of at most 2.2 mW. Margins are to
+the limit, with the aim in brackets, from the same CI run.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| alias rejection, median of 20 seeds (dB) | 69.1 | 69.0 | 68.0 |
-| alias rejection margin over 60 dB, worst seed (dB) | 4.0 | 3.1 | 1.7 |
-| gain step margin to the nearer limit (dB) | 0.16 | 0.07 | 0.13 |
-| settling tau (ns) | 2.02 | 2.86 | 1.53 |
-| loop gain margin (dB) | 22.8 | 23.5 | 21.9 |
-| startup: unit bias current against design (uA) | 5.79 / 5.82 | 3.15 / 3.17 | 9.20 / 9.23 |
-| startup: INT1, INT2 output common mode (V), vcmo | 0.562, 0.561, 0.560 | 0.544, 0.544, 0.556 | 0.579, 0.576, 0.564 |
-| whole-modulator supply power (mW) | 1.93 | 1.06 | 3.15 |
+| alias rejection over 60 dB, worst seed (to 65 dB) | +0.74 (-4.26) | -0.57 (-5.57) | -0.10 (-5.10) |
+| alias rejection, median of 20 seeds (dB) | 68.5 | 66.7 | 66.8 |
+| array alone, over 60 dB, worst seed (to 65 dB) | +4.00 (-1.00) | +4.03 (-0.97) | +3.98 (-1.02) |
+| settling under 18 ns (to 15 ns) | 3.89 (0.89) | 0.74 (-2.26) | 6.13 (3.13) |
+| settling tau in 14 dB mode (ns) | 2.05 | 2.47 | 1.73 |
+| phase margin over 60 deg (to 65 deg) | 24.2 (19.2) | 20.3 (15.3) | 24.8 (19.8) |
+| loop gain margin (dB) | 18.1 | 18.3 | 17.7 |
+| flash error under 20 mV (to 15 mV) | 12.5 (7.5) | 11.5 (6.5) | 11.7 (6.7) |
+| gain step to the nearer limit (dB) | 0.12 | 0.12 | 0.20 |
+| conversion gain to the nearer limit (dB) | 0.27 (typical row) | 0.50 | 0.47 |
+| power under 2.8 mW (to 2.2 mW) | 0.57 (-0.03) | | |
+| start-up under 2 us | 1.76 | 1.79 | 1.73 |
 
-The flash row's mismatch run is signoff's at the typical corner. The ss_cold and ff_hot flash
-figures marked (sim) come from `signoff sim signoff/watfold.toml flash --corner CORNER` with the
-same deck and 30 seeds, outside CI. One flash draws 108 uW at tt with no mismatch (the same bench,
-`--samples 0`).
+Power is met at tt but misses its 2.2 mW aim by 0.03 mW. Settling misses the 15 ns aim at ss_cold,
+and alias rejection misses the 65 dB aim at every corner.
 
-The margins the design aims for (alias rejection 65 dB, settling 15 ns, phase margin 65 deg, flash
-error 15 mV, power 2.2 mW) are met for phase margin and power at every corner and for settling at
-tt and ff_hot. Alias rejection misses its 65 dB aim on the worst seeds, and the gain step is
-within 0.07 dB of its lower limit at ss_cold, where OTA1 settles slowest in 14 dB mode.
+### Figures beside the rows
 
-The spectrum of the tt run in both modes is doc/spectrum_tt.png, plotted by
-`benches/plot_spectrum.py` from the raw files of the same CI run.
+| Figure (bench) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| whole-modulator supply power (mW, modulator) | 2.23 | 1.50 | 3.13 |
+| 14 dB step over Cs/Cint (settle) | 0.982 | 0.988 | 0.974 |
+| pre-step ramp a frame, share of the step (settle) | -1.01% | -0.90% | -1.15% |
+| OTA1 output common mode from vcmo before the step (mV, settle) | -0.2 | -11.8 | +8.8 |
+| bias unit current, run against design (uA, startup) | 5.74 / 5.74 | 3.96 / 3.96 | 7.84 / 7.85 |
+| INT1 and INT2 output common mode, vcmo (V, startup) | 0.563, 0.568, 0.559 | 0.550, 0.554, 0.557 | 0.573, 0.578, 0.562 |
+| OTA1 summing-node common mode, vcmi (V, startup) | 0.263, 0.258 | 0.251, 0.247 | 0.267, 0.262 |
+
+The spectrum plot doc/spectrum_tt.png is from an earlier CI run (schematic array and the earlier
+OTA), plotted by `benches/plot_spectrum.py`; `make sim` plots it again.
 
 The power figure counts every supply and reference source of the transistor run over the kept
 record. The sequencer runs in d_cosim, so its own supply current is not in it (review item R9).
 
 ## Drawn sampling array
 
-`layout/wf_sampler.py` places the 240 cap_cmim units, a ring of dummies and the 144 switches from
-the kit's PCells and writes build/gds/wf_sampler.gds (`make layout`). Each set and side owns two
+`layout/wf_sampler.py` places the 240 cap_cmim units, a ring of dummies and the switches from the
+kit's PCells and writes build/gds/wf_sampler.gds (`make layout`). Each set and side owns two
 columns of ten units; the N columns mirror the P columns about the array's centre line, so the
 differential groups of every set share one x centroid. Each plate short is two switches in series,
 one under each side, so that the N plates see the P plates' wiring. A vssa shield runs beside every
 bus, and each bootstrapped gate port sits at its own two switches (see the design notes). The sets
-are not interleaved and b1 and b3 do not share a centroid in y, which stands in `signoff/pending`. doc/wf_sampler_layout.png
-is plotted from the GDS by `layout/plot_layout.py` (`make layout-png`).
+are not interleaved and b1 and b3 do not share a centroid in y, which stands in `signoff/pending`.
+doc/wf_sampler_layout.png is plotted from the GDS by `layout/plot_layout.py` (`make layout-png`).
+The array covers 108,810 um2.
 
-`signoff run signoff/sampler.toml` judges the array alone: KLayout DRC, LVS and capacitance
-extraction, the alias_rejection row from the array taps bench (ideal gates, an ideal virtual ground)
-at 20 seeds a corner, and a layout fault.
-
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| DRC violations | 0 | | |
-| LVS | 384 devices and 32 ports match | | |
-| wiring capacitance (fF), area (um2) | 6501, 108,810 | | |
-| alias rejection, worst of 20 seeds (dB) | 63.49 | 63.45 | 63.53 |
-| alias rejection, median and span of 20 seeds (dB) | 70.8, 63.5 to 78.7 | 70.9, 63.5 to 78.1 | 70.9, 63.5 to 78.8 |
-| array taps bench, CPU seconds a seed (median, max) | 26.4, 28.7 | 27.0, 31.5 | 24.0, 30.7 |
-| fault unit_on_wrong_track | caught by LVS | | |
-
-With the extracted array in the models configuration, the taps bench (OTA1, Cint1 and the real
-bootstrap and booster cells) reads, at tt:
-
-| Taps bench at tt | extracted array | schematic |
-|---|---|---|
-| alias rejection without mismatch (dB) | 74.9 | 80.8 |
-| alias rejection, worst of 20 seeds (dB) | 62.3 | 64.0 (CI run above) |
-| alias rejection, median of 20 seeds (dB) | 69.3 | 69.1 (CI run above) |
-| CPU seconds a seed (median, max) | 80, 128 | 61 without mismatch |
-
-The figures without mismatch come from `signoff sim signoff/watfold.toml taps --corner tt
---samples 0`, with `--schematic` for the schematic, and the seeds from the same command without
-`--samples`. ss_cold and ff_hot have not been run with the extracted array yet. The settle bench
-with the extracted array gives 999 at tt, because its drift check fails (design notes and
-`signoff/pending`); the modulator and startup benches have not been run with it.
+`signoff/watfold.toml` gives wf_sampler its layout, so the taps, settle, startup and modulator
+benches simulate the extracted array. Against the schematic array, the taps bench without mismatch
+falls from 80.8 to 74.9 dB at tt (before the split plate shorts) and from 73.9 to 69.8 dB at
+ff_hot (`signoff sim signoff/watfold.toml taps --corner C --samples 0`, with `--schematic` for the
+schematic). The design notes give each step of the layout and its figures.
 
 ## Sign-off
 
@@ -152,28 +154,29 @@ and checks that the other tools are present.
 
 ## CPU time
 
-Measured on the 8-core development machine, one ngspice thread a run, with other runs sharing the
-machine, so the figures are upper bounds.
+Wall time of each ngspice run inside the CI run of commit 45ddbfd, from the times of its deck and
+log files, with every core busy, so the figures are upper bounds on CPU time. The modulator bench
+runs its two modes side by side, one ngspice thread each.
 
-Wall time of each ngspice run inside the CI run below, with every core busy, so the figures are
-upper bounds on CPU time. The modulator and startup runs are command benches. The modulator bench
-runs its two modes side by side, so each mode took about the time shown.
-
-| Bench | Runs in CI | tt | ss_cold | ff_hot |
+| Bench (budget) | Runs in CI | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| modulator | one a corner, two ngspice runs each | 29.4 min | 27.7 min | 28.9 min |
-| startup | one a corner | 13.7 min | 12.9 min | 13.9 min |
-| taps | 20 seeds a corner | 80 s median, 112 s max | 110 s median, 515 s max | 71 s median, 96 s max |
-| flash | 30 seeds at tt | 134 s median, 163 s max | | |
-| settle | one a corner | 179 s | 186 s | 180 s |
-| loop | one a corner | 54 s | 60 s | 51 s |
+| modulator (15 min a mode) | two modes a corner | 27.0, 26.4 min | 26.4, 25.7 min | 27.1, 27.4 min |
+| startup | one a corner | 15.5 min | 15.8 min | 16.1 min |
+| taps (40 s a seed) | 20 seeds a corner | 116 s median, 177 s max | 99 s median, 159 s max | 84 s median, 115 s max |
+| taps of sampler.toml (40 s a seed) | 20 seeds a corner | 42 s median, 50 s max | 38 s median, 44 s max | 35 s median, 43 s max |
+| flash (30 s a seed) | 30 seeds a corner | 36 s median, 45 s max | 40 s median, 60 s max | 41 s median, 49 s max |
+| settle (2 min) | one a corner | 184 s | 187 s | 160 s |
+| loop (2 min) | one a corner | 53 s | 36 s | 35 s |
 | rtl | once | under 1 s | | |
 
-These miss the budgets of the architecture (modulator 15 minutes a mode, taps 40 s a seed, flash
-30 s a seed, settle and loop 2 minutes a corner), which stands in `signoff/pending`.
+Run alone on a lightly loaded machine the budgets hold more often: a flash seed took 29 CPU s
+(`signoff sim signoff/watfold.toml flash --corner ss_cold,ff_hot -j 2`, 60 seeds in 1754 CPU s),
+and a modulator mode about 17 CPU minutes (`signoff sim signoff/watfold.toml modulator --corner tt`,
+2088 CPU s for both modes). The modulator, taps, flash and settle figures of the CI run miss the
+architecture's budgets, which stands in `signoff/pending`.
 
-The whole CI run (`.ci/run` in a fresh clone with an empty HOME, `signoff run` ending
-SIGNOFF OPEN) took 43 min 21 s of wall time and 327 CPU minutes on this 8-core machine.
+The whole CI run took 46 min 31 s of wall time and 337 CPU minutes on the 8-core machine, against
+the 30-minute aim.
 
 ## Layout of the repository
 
