@@ -4,7 +4,7 @@ PYTHON ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all rtl sim test pytest rtl-bench flow signoff pending ron crossings stress skew stage2-ramp clean layout \
-	layout-png datasheet-plots gain-toggle
+	layout-png datasheet-plots gain-toggle cpu-table
 
 all: rtl
 
@@ -34,11 +34,17 @@ signoff: rtl layout
 	status=0; \
 	$(SIGNOFF) run signoff/sampler.toml || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	$(MAKE) --no-print-directory pending; \
+	$(MAKE) --no-print-directory cpu-table || status=1; exit $$status
 
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# CPU seconds of every bench, corner and fault rerun of the last signoff run of both configurations
+cpu-table:
+	@echo "CPU seconds of the simulations:"
+	@$(PYTHON) verify/cpu_table.py build/signoff/sampler build/signoff/watfold
 
 # switch on-resistance of every class at every corner
 ron:

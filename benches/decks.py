@@ -1,5 +1,6 @@
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -69,3 +70,10 @@ def wait(processes):
 def run(decks):
     """Runs every deck at once, one ngspice thread each, and stops the bench if any fails."""
     wait(start(decks))
+
+
+def print_cpu():
+    """Prints the CPU seconds of this bench and of every process it waited for."""
+    seconds = sum(usage.ru_utime + usage.ru_stime for usage in
+                  (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"cpu_seconds = {seconds:.1f}")

@@ -71,5 +71,6 @@ echo "ron_plain_vcmi_ohm = $&rn"
 echo "ron_plain_vrefn_ohm = $&rr"
 echo "ron_pmos_vrefp_ohm = $&rp"
 echo "ron_tgate_midrail_ohm = $&rtw"
+rusage time
 .endc
 .end
