@@ -10,6 +10,10 @@ from watfold import rawfile, startup  # noqa: E402
 
 RAMP_END = 100e-9
 WINDOW = 80e-9 / 3                  # one loop cycle
+# Record of 24 windows after the ramp. The last CONFIRM of them must hold the design values, so a
+# start later than 16 windows (0.43 us) prints 999 and fails the row.
+RECORD_WINDOWS = 24
+RECORD_END = RAMP_END + RECORD_WINDOWS * WINDOW + 1e-9
 
 
 def design_values(deck):
@@ -26,12 +30,17 @@ def design_values(deck):
 def main():
     folder = Path(environment("SIGNOFF_DIR"))
     operating = decks.assemble("benches/bias_op.sp", folder / "design", {})
-    ramp = decks.assemble("benches/startup.sp", folder / "ramp", {})
+    ramp = decks.assemble("benches/startup.sp", folder / "ramp", {"tstop": f"{RECORD_END * 1e9:.3f}n"})
     decks.run([operating, ramp])
     design = design_values(operating)
 
     vectors = rawfile.read(ramp.parent / "startup.raw")
     time = vectors["time"]
+    # a run that stopped short fails
+    if time[-1] < RECORD_END - 1e-12:
+        print(f"startup: run ended at {time[-1] * 1e6:.4f} us, before {RECORD_END * 1e6:.4f} us", file=sys.stderr)
+        print("settle_us = 999.0000")
+        return
     traces = {
         "unit_ua": -vectors["i(vprobe)"] * 1e6,
         "out1_cm_v": (vectors["v(xdut.y1p)"] + vectors["v(xdut.y1n)"]) / 2,

@@ -4,6 +4,8 @@ Watfold start-up from a supply ramp with the clock running
 * from the start and reset is released 50 ns after the ramp.
 .param tramp=100n
 .param trst=150n
+* record end, set by the bench script
+.param tstop=741n
 
 * SUPPLIES AND REFERENCES
 vsa vdda_s 0 pwl(0 0 {tramp} {vdd})
@@ -42,12 +44,15 @@ Xdut vdda 0 vddd 0 inp inn vcm vrefp vrefn clk75 rst_n gain_hi word0 word1 word2
 vprobe probe 0 0.4
 XMprobe probe xdut.nbias 0 0 sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
+.csparam tstop={tstop}
+
+* the step limit covers the quiet part of each clock phase; edges set the step elsewhere
 .options method=gear reltol=2e-3 klu xtrtol=7
 .control
 set num_threads=1
 set filetype=ascii
 save i(vprobe) xdut.y1p xdut.y1n xdut.y2p xdut.y2n xdut.sump xdut.sumn
-tran 0.1n 2300n 0 0.25n uic
+tran 0.1n $&tstop 0 1n uic
 write startup.raw i(vprobe) xdut.y1p xdut.y1n xdut.y2p xdut.y2n xdut.sump xdut.sumn
 rusage totaltime
 .endc
