@@ -1,3 +1,6 @@
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -52,3 +55,21 @@ def test_bad_inputs_fail():
         startup.window_averages(time, {"unit_ua": np.full(len(time), np.nan)}, 0.0, WINDOW)
     with pytest.raises(ValueError):
         startup.window_averages(time[:20], {"unit_ua": traces["unit_ua"][:20]}, 0.0, WINDOW)
+
+
+def test_bench_record_fails_a_late_start():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import startup as bench
+
+    # the latest start the record can confirm, with CONFIRM windows after it
+    time = np.linspace(0, bench.RECORD_END, 30001)
+    latest = bench.RAMP_END + (bench.RECORD_WINDOWS - startup.CONFIRM) * bench.WINDOW
+    targets = {"unit_ua": (5.0, 0.25)}
+    results = []
+    for settle in (latest, latest + bench.WINDOW / 2):
+        traces = {"unit_ua": np.where(time < settle, 2.0, 5.0)}
+        starts, averages = startup.window_averages(time, traces, bench.RAMP_END, bench.WINDOW)
+        assert len(starts) == bench.RECORD_WINDOWS
+        results.append(startup.settle_time(starts, averages, targets))
+    assert results[0] == pytest.approx(latest)
+    assert results[1] is None
