@@ -257,9 +257,7 @@ foreach mode 1 0
   alterparam hold2 = $mid2
   reset
   let tstop = tstep + thold + 0.2e-9
-  * 0.1 ns step limit, since the 50 ps print step alone would set one of 50 ps. At 0.25 ns the
-  * output common mode moves by 1 mV over the two loop cycles before the step.
-  tran 50p $&tstop 0 0.1n
+  tran 50p $&tstop 0
   let vod = v(outp) - v(outn)
   let ocm = (v(outp) + v(outn))/2
   let expected = -(csu*vid + 8*vref)/32
