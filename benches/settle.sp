@@ -257,6 +257,8 @@ foreach mode 1 0
   alterparam hold2 = $mid2
   reset
   let tstop = tstep + thold + 0.2e-9
+  * The print step sets a 50 ps step limit, which the steadiness check needs: at 0.1 ns the output
+  * common mode moves by 1.05 mV over two loop cycles at ff_hot (0.31 mV at 50 ps).
   tran 50p $&tstop 0
   let vod = v(outp) - v(outn)
   let ocm = (v(outp) + v(outn))/2
