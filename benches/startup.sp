@@ -46,7 +46,8 @@ XMprobe probe xdut.nbias 0 0 sg13_lv_nmos w=1u l=0.3u ad=0.34p as=0.34p pd=2.68u
 
 .csparam tstop={tstop}
 
-* the step limit covers the quiet part of each clock phase; edges set the step elsewhere
+* 1 ns step limit for the quiet part of each clock phase, since the edges set the step elsewhere.
+* Against a 0.25 ns limit the window averages move by 1 mV at most at tt and ff_hot.
 .options method=gear reltol=2e-3 klu xtrtol=7
 .control
 set num_threads=1
