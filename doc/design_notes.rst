@@ -97,7 +97,7 @@ Loop bench operating point with the whole sampler
 -------------------------------------------------
 
 An operating point with the whole sampling array took 9 s and gave singular-matrix warnings, and
-the CMFB level search needs 18 of them. The loop bench now lumps the taps and the DAC into
+the CMFB level search needed 18 of them (12 since it ends in false-position steps). The loop bench now lumps the taps and the DAC into
 capacitors behind switches of the same total width. The settle bench keeps the whole array.
 
 Loop bench CMFB search at ff_hot
@@ -107,8 +107,9 @@ With 100 Mohm paths on the summing nodes and a 1 Gohm hold, junction leakage at 
 summing nodes to 0.31 V and the output common mode to 0.26 to 0.31 V, so the CMFB level search had
 no root. 1 Mohm disturbed OTA2's sign check at 100 kHz. We now use 2 Mohm on OTA1's summing nodes
 and 20 Mohm on OTA2's and on the CMFB hold, each several times the node impedance at 100 kHz.
-A secant search also diverged at ss_cold where the output common mode saturates, so the search is
-a bisection.
+A secant search also diverged at ss_cold where the output common mode saturates, so the search
+starts with eight bisections and only then takes four Illinois false-position steps. Those find
+the node levels within 2 uV of the old 18-point bisection at tt.
 
 CMFB slow to settle in the settle bench
 ---------------------------------------
