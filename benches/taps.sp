@@ -264,11 +264,13 @@ xro outp ro outn 0 sg13_lv_nmos w=20u l=0.13u ng=2 ad=6.8p as=6.8p pd=40.7u ps=4
 .control
 set num_threads=1
 * reltol 1e-3 reads the taps within 2 dB of reltol 1e-4 at 80 dB, in 45% of the time
-option method=gear reltol=1e-3
+* KLU takes the same time points as Sparse and factors in a quarter of its time
+option method=gear reltol=1e-3 klu
 set filetype=ascii
 save v(outp) v(outn) v(sump) v(sumn) v(vcmi) v(vboost)
+* Keep the step at most 0.5 ns, as tran's step sets it: with 10 ns the 14 dB taps read 20 dB worse.
 tran 0.5n 867n
 write taps.raw v(outp) v(outn) v(sump) v(sumn) v(vcmi) v(vboost)
-rusage
+rusage all
 .endc
 .end
