@@ -150,12 +150,13 @@ xl3 d3 0 cparasitic c=20f
 .ic v(xc2.xp)=0.8 v(xc2.xn)=0.8 v(xc3.xp)=0.8 v(xc3.xn)=0.8
 .ic v(su0)=0 v(su1)=0 v(su2)=0 v(su3)=0 v(sd0)=0 v(sd1)=0 v(sd2)=0 v(sd3)=0 v(mr)=0
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 save v(d0) v(d1) v(d2) v(d3) v(vddd) v(su0) v(su1) v(su2) v(su3) v(sd0) v(sd1) v(sd2) v(sd3) v(mr)
 + i(vfa) i(vfd) i(vfcm) i(vfrp) i(vfrn) v(xc3.pon) v(xc3.xp) v(xc3.tail)
-tran 1n 700n
+* ends 2 ns after the read window of the last decision
+tran 1n 675n
 
 * SEARCH RESULTS
 * levels after the last round, at the end of the read window of decision 25
@@ -231,6 +232,6 @@ echo "flash_vddd_current_ua = $&id_ua"
 echo "flash_power_uw = $&pwr_uw"
 echo "preamp_vds_mv = $&vds_mv"
 echo "preamp_vgs_mv = $&vgs_mv"
-rusage totaltime
+rusage all
 .endc
 .end
