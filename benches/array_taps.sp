@@ -161,11 +161,13 @@ rqr qr 0 1T
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* Go straight to the transient operating point: gmin and source stepping fail on the floating
+* holding plates, and sampling sets each plate before its first window.
+option method=gear reltol=1e-4 klu noopiter gminsteps=0 srcsteps=0
 set filetype=ascii
 save v(qp) v(qn) v(qr) v(inp) v(inn)
 tran 0.5n 867n
 write array_taps.raw v(qp) v(qn) v(qr) v(inp) v(inn)
-rusage
+rusage all
 .endc
 .end
