@@ -161,9 +161,9 @@ rqr qr 0 1T
 
 .control
 set num_threads=1
-* Go straight to the transient operating point: gmin and source stepping fail on the floating
-* holding plates, and sampling sets each plate before its first window.
-option method=gear reltol=1e-4 klu noopiter gminsteps=0 srcsteps=0
+* Skip gmin and source stepping, which fail on the floating holding plates at tt and ss_cold, for
+* the transient operating point: sampling sets each plate before its first window.
+option method=gear reltol=1e-4 klu gminsteps=0 srcsteps=0
 set filetype=ascii
 save v(qp) v(qn) v(qr) v(inp) v(inn)
 tran 0.5n 867n
