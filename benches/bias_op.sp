@@ -22,5 +22,6 @@ let vcmo_v=v(vcmo)
 echo "design_unit_ua = $&unit_ua"
 echo "design_vcmi_v = $&vcmi_v"
 echo "design_vcmo_v = $&vcmo_v"
+rusage time
 .endc
 .end

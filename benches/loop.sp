@@ -502,5 +502,6 @@ foreach s a b
   let tmp = onoise_total*1e6
   echo "int2_noise_{$s}_uv = $&tmp"
 end
+rusage time
 .endc
 .end

@@ -344,5 +344,6 @@ if $settle0 > $settle1
 end
 echo "settle_ns = $&worst"
 echo "tau_ns = $&worsttau"
+rusage time
 .endc
 .end

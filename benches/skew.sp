@@ -63,6 +63,6 @@ set filetype=ascii
 save pe1 pe2 pe3 pe4 pe5 pe6 i1 i2 i3 i(vqp) i(vqn) vboost inp inn
 run
 write skew.raw pe1 pe2 pe3 pe4 pe5 pe6 i1 i2 i3 i(vqp) i(vqn) vboost inp inn
-rusage totaltime
+rusage time
 .endc
 .end

@@ -68,6 +68,6 @@ set filetype=ascii
 save ga ia bga y1p y1n i(vqp) i(vqn) i(vcq)
 run
 write stage2_ramp.raw ga ia bga y1p y1n i(vqp) i(vqn) i(vcq)
-rusage totaltime
+rusage time
 .endc
 .end

@@ -55,6 +55,6 @@ set filetype=ascii
 save i(vprobe) xdut.y1p xdut.y1n xdut.y2p xdut.y2n xdut.sump xdut.sumn
 tran 0.1n $&tstop 0 1n uic
 write startup.raw i(vprobe) xdut.y1p xdut.y1n xdut.y2p xdut.y2n xdut.sump xdut.sumn
-rusage totaltime
+rusage time
 .endc
 .end

@@ -62,6 +62,6 @@ set num_threads=1
 set filetype=ascii
 run
 write stress.raw
-rusage totaltime
+rusage time
 .endc
 .end
