@@ -234,7 +234,7 @@ The flash bench took about 134 CPU seconds a seed in CI against the architecture
 comparators share y2, so their eight binary searches ran one after another, ten loop cycles a
 round. Each comparator now has its own y2 lines, wired to the references as wf_flash wires them, and
 all eight searches step together in rounds of four cycles (G-, up, G+, down). The run fell from
-1633 ns to 700 ns and a seed took 35 CPU seconds on a machine loaded with ten other runs. The 3
+1633 ns to 700 ns (675 ns since it ends after the read window of its last decision) and a seed took 35 CPU seconds on a machine loaded with ten other runs. The 3
 sigma error at tt read 7.29 mV against 7.63 mV before. The bench no longer sees kickback from one
 comparator into another through a shared y2.
 
@@ -661,3 +661,29 @@ summed from 1 kHz, and read 14.7 mV of INT1 output noise at tt. ngspice gives th
 noise in volts, and below 1 MHz the bench's 20 Meg holding resistors dominate. The block now
 prints onoise_total as it comes, summed from 1 MHz to 10 GHz, and reads 142 uV (14 dB mode) and
 137 uV (0 dB mode) at tt, schematic (``signoff sim`` of the loop bench at tt).
+
+CI over its CPU budget
+----------------------
+
+A fresh-clone CI run of commit 1dfbea4 took 361 CPU minutes against 180, which a two-core machine
+could not finish inside CI's 120 minutes. The seeded benches (taps, the array alone, flash) and the
+whole-modulator runs made up most of it. We profiled every bench at tt with one ngspice thread a
+run. Model evaluation of the kit's MOS takes 85% of a taps or flash seed, so only changes that cut
+factoring or time points helped:
+
+- KLU in the taps, array and flash decks. It factors the taps bench's 2091 equations in a quarter
+  of Sparse's time with the same time points (96 to 65 CPU s a seed at tt), the array alone went
+  from 31.6 to 26.0 s and flash from 25.0 to 23.1 s. The row figures moved by at most 0.01 dB,
+  0.01 dB and 0.0001 mV over 20, 20 and 30 seeds at tt.
+- The start-up run ends 24 loop cycles after the ramp instead of at 2.3 us (566 to 164 CPU s at
+  tt). A start later than 16 cycles prints 999, and so does a run that stops short.
+- The loop bench's CMFB search ends in false-position steps (41 to 31 CPU s at tt).
+
+Tried and not taken, each because a figure moved by more than a tenth of its margin or a check
+failed: the taps bench without its 0.5 ns step cap (the 14 dB taps read 51 dB instead of 72.7 dB),
+reltol 2e-3 in the taps bench (one seed moved 0.59 dB), reltol 2e-4 in the array bench (0.7 dB),
+a 5 ns step cap in flash (a trip point moved 1.25 mV), a 0.1 ns step in the settle bench (the
+output common mode moved 1.05 mV over two cycles at ff_hot, failing its 1 mV steadiness check),
+three settle frames before the step instead of four (twice the drift at ff_hot), and KLU in the
+settle bench (five times slower in the transient).
+
