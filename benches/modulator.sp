@@ -77,6 +77,7 @@ set filetype=ascii
 save word0 word1 word2 valid i(vsa) i(vsd) i(vcms) i(vrps) i(vrns)
 tran 0.1n 3920n 0 0.25n uic
 write modulator.raw word0 word1 word2 valid i(vsa) i(vsd) i(vcms) i(vrps) i(vrns)
-rusage totaltime
+* 'rusage totaltime' printed nothing: 'time' is the keyword for the analysis CPU time
+rusage time tranpoints accept rejected traniter
 .endc
 .end

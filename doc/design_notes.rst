@@ -660,3 +660,30 @@ summed from 1 kHz, and read 14.7 mV of INT1 output noise at tt. ngspice gives th
 noise in volts, and below 1 MHz the bench's 20 Meg holding resistors dominate. The block now
 prints onoise_total as it comes, summed from 1 MHz to 10 GHz, and reads 142 uV (14 dB mode) and
 137 uV (0 dB mode) at tt, schematic (``signoff sim`` of the loop bench at tt).
+
+Modulator bench time goes to edges, and its gain figures move by whole words
+----------------------------------------------------------------------------
+
+Profiled at tt with ngspice on the assembled decks of ``signoff sim``: 4901 equations (28519
+non-zeros, 7839 fill-in), 1166 PSP103 devices (504 of them in wf_timing, 296 in the flash), the
+extracted array with 122 nets and 312 MIM units, each MIM unit with its own 55 mOhm node. A 0 dB
+mode takes 38345 accepted and 6705 rejected time points and 168698 Newton iterations. About 70% of
+the CPU time is PSP103 evaluation, so the cost is iterations times devices. TMAX sets 28% of the
+points, all in the quiet time between clock edges, and these are the cheapest (about 2 iterations
+each). The clock's pulse corners set 4 breakpoints a clock period, and the sequencer outputs set 2
+more, 0.65 ns after each edge. Most points are steps of 20 to 50 ps for about 1.5 ns after each
+edge. Small device charges limit these steps through chgtol: 1e-15 costs 60% more iterations and
+5e-14 saves 22%. Loading fast nodes of the bootstraps, boosters, phase drivers or comparators with
+10 fF saved nothing, and neither did a breakpoint-free clock.
+
+Every cheaper setting tried stopped with "timestep too small" after singular-matrix warnings, in
+at least one mode or corner: TMAX 0.5 ns (14 dB at tt, 0.54 us), trap (14 dB at tt, 0.27 us),
+chgtol 5e-14 (0 dB at tt, 1.31 us), chgtol 3e-14 (14 dB at ss_cold, 0.54 us), and chgtol 3e-14
+with TMAX 3 ns (14 dB at tt, 2.17 us). The 0.25 ns TMAX keeps the latches and the bias loop
+solvable.
+
+The fitted amplitude of 128 five-level words moves by several thousandths of full scale for each
+word that flips. TMAX 0.24 or 0.2 ns flips no word. reltol 1e-3, which is tighter than the bench's
+2e-3, keeps INT1's state within 55 uV of the bench's setting but flips 8 words in 0 dB mode. That
+moves gain_0db_db by -0.105 dB and gain_step_db by +0.105 dB, against the 0.027 dB margin of
+gain_step at tt. A figure compared across numerical settings is only resolved to about 0.1 dB.
