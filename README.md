@@ -200,32 +200,45 @@ and checks that the other tools are present.
 
 ## CPU time
 
-Wall time of each ngspice run inside the CI run of commit 0d1ae70, from the times of its deck and
-log files, with every core busy, so the figures are upper bounds on CPU time. The modulator bench
-runs its two modes side by side, one ngspice thread each, and the model's block benches one after
-the other beside them.
+`make test` ends with `make cpu-table` (verify/cpu_table.py), which sums the CPU figure of every
+run in the run folders of both configurations: a command bench's own `cpu_seconds` (itself and
+every child, from getrusage), else the `Total analysis time` that each deck prints. `.ci/run`
+prints its wall time and the CPU of the whole run (`times`).
 
-| Bench (budget) | Runs in CI | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| modulator (15 min a mode) | two modes and the model's blocks a corner | 33, 33 min; bench 34 min | 32, 32 min; bench 33 min | 33, 33 min; bench 34 min |
-| model (5 min a corner) | one a corner, six block benches in turn | 557 s | 517 s | 503 s |
-| startup | one a corner | 18.8 min | 18.6 min | 17.1 min |
-| taps (40 s a seed) | 20 seeds a corner | 136 s median, 190 s max | 120 s median, 163 s max | 107 s median, 147 s max |
-| taps of sampler.toml (40 s a seed) | 20 seeds a corner | 43 s median, 50 s max | 42 s median, 48 s max | 37 s median, 42 s max |
-| flash (30 s a seed) | 30 seeds a corner | 56 s median, 76 s max | 48 s median, 65 s max | 39 s median, 48 s max |
-| settle (2 min) | one a corner | 281 s | 279 s | 283 s |
-| loop (2 min) | one a corner | 97 s | 81 s | 78 s |
-| flow | once | 213 s | | |
-| rtl | once | under 1 s | | |
+The fresh-clone `.ci/run` of commit cdcd9e3 with an empty HOME ended SIGNOFF PASS for both
+configurations in 3973 s of wall time and 383 CPU minutes (381.5 user and 1.7 system, children
+included). The machine had 8 cores and ran four more ngspice runs beside CI for its first 50
+minutes (load 12 to 16), so every figure below is inflated. The analysis time that ngspice prints
+counts time spent waiting for a core too: the deck benches sum to 452 minutes, more than the run's
+383 CPU minutes. The modulator, model and startup figures are CPU seconds.
 
-The whole CI run of commit 0d1ae70 took 67 minutes of wall time on the 8-core machine, against the
-30-minute aim.
+| Bench | Runs | tt | ss_cold | ff_hot | Total s |
+|---|---|---|---|---|---|
+| modulator (two modes and the model's blocks) | 1 a corner | 3295 | 3144 | 3245 | 9684 |
+| model | 1 a corner | 333 | 326 | 317 | 976 |
+| taps | 20 seeds a corner | 1620 (median 72.5) | 3401 (median 180.3) | 2655 (median 119.4) | 7676 |
+| taps of sampler.toml | 20 seeds a corner | 539 (median 27.0) | 552 (median 27.3) | 531 (median 26.2) | 1623 |
+| flash | 30 seeds a corner | 2249 (median 74.8) | 1100 (median 36.7) | 1340 (median 45.4) | 4689 |
+| settle | 1 a corner | 175 | 197 | 223 | 595 |
+| loop | 1 a corner | 93 | 87 | 79 | 259 |
+| startup | 1 a corner | 222 | 208 | 202 | 632 |
+| fault dac_unit_oversized (model) | 1 a corner | 316 | 295 | 265 | 876 |
+| fault ota1_outputs_crossed (loop) | 1 a corner | 35 | 30 | 25 | 91 |
+| rtl, flow, fault hg_outside_g | once | not measured | | | |
 
-Run alone on a lightly loaded machine the budgets hold more often: a modulator mode took about 19
-minutes (`signoff sim signoff/watfold.toml modulator --corner tt`, 2272 CPU s for both modes), and
-the model bench 320 CPU s at tt (`signoff sim signoff/watfold.toml model --corner tt`). The
-modulator, model, taps, flash and settle figures of the CI run miss the architecture's budgets,
-which stands in `signoff/pending`.
+Run alone at tt with one ngspice thread a run on a machine with three to seven other runs
+(`signoff sim`), the same benches take: a modulator mode 1020 to 1300 CPU s (2331 s for the whole
+bench), the model 270 to 290 s, a taps seed 65 s, an array seed 26 s, a flash seed 23 s, settle
+125 s, loop 31 s and startup 164 s. Those figures add to about 290 CPU minutes for the whole CI
+run, against the 180-minute limit for a two-core machine, which stands in `signoff/pending`
+(cpu_budget). KLU in the seeded decks, the shorter start-up record and the shorter CMFB search
+gave the savings so far (design notes, "CI over its CPU budget"). The whole-modulator run did not
+get cheaper without moving its words (design notes, "Modulator bench time goes to edges").
+
+The model's block benches run in the model bench and again in the modulator bench, and a third
+time when the planted DAC fault reruns the model bench. The locked rows name figures of both
+benches and benches share no results, so the modulator bench fits its own copy of the model for
+the agreement row.
 
 ## Layout of the repository
 
