@@ -191,6 +191,7 @@ the pending list, which `make test` prints at the end.
 | `make stress` | largest Vgs, Vgd and Vds of the boost cells and the sampler at ff_hot with +3.5 dBFS |
 | `make skew` | Pe skew through the real drivers and the rejection of a real 36.5 MHz tone |
 | `make stage2-ramp` | stage-2 sampling of a slow ramp at ss_cold |
+| `make cpu-table` | CPU of every bench, corner and fault rerun in the last sign-off runs (verify/cpu_table.py) |
 
 Tools: ngspice 45 with the kit's OSDI models and d_cosim, Icarus Verilog 13, KLayout with the kit's
 PCells, the OpenROAD flow scripts with their Yosys and OpenROAD at $FLOW_HOME, Python 3.11 with
