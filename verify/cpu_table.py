@@ -1,10 +1,9 @@
-import argparse
 import re
 import statistics
 import sys
 from pathlib import Path
 
-# usage: cpu_table.py [--rst] RUN_FOLDER...; RUN_FOLDER is what signoff run or signoff sim wrote,
+# usage: cpu_table.py RUN_FOLDER...; RUN_FOLDER is what signoff run or signoff sim wrote,
 # for example build/signoff/watfold
 
 ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)\s*$", re.M)
@@ -40,10 +39,9 @@ def run_seconds(folder):
     return total
 
 
-def split_run(name):
-    """Corner and sample of a run folder's name (tt, tt_sample_3)."""
-    match = re.fullmatch(r"(.+?)(?:_sample_(\d+))?", name)
-    return match.group(1), None if match.group(2) is None else int(match.group(2))
+def corner_of(name):
+    """Corner of a run folder's name (tt, tt_sample_3)."""
+    return re.fullmatch(r"(.+?)(?:_sample_\d+)?", name).group(1)
 
 
 def bench_folders(root):
@@ -61,10 +59,9 @@ def tally(root):
         raise TallyError(f"{root}: no such run folder")
     table = {}
     for label, folder in bench_folders(root):
-        runs = [run for run in sorted(folder.iterdir()) if run.is_dir()]
-        for run in runs:
-            corner, _ = split_run(run.name)
-            table.setdefault(label, {}).setdefault(corner, []).append(run_seconds(run))
+        for run in sorted(folder.iterdir()):
+            if run.is_dir():
+                table.setdefault(label, {}).setdefault(corner_of(run.name), []).append(run_seconds(run))
     if not table:
         raise TallyError(f"{root}: no bench runs")
     return table
@@ -82,39 +79,30 @@ def cell(seconds):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--rst", action="store_true")
-    parser.add_argument("folders", nargs="+", type=Path)
-    args = parser.parse_args()
+    folders = [Path(argument) for argument in sys.argv[1:]]
+    if not folders:
+        sys.exit("usage: cpu_table.py RUN_FOLDER...")
     try:
-        tables = {folder: tally(folder) for folder in args.folders}
+        tables = {folder: tally(folder) for folder in folders}
     except TallyError as error:
         sys.exit(f"cpu_table: {error}")
 
     corners = list(CORNERS)
     for table in tables.values():
-        corners += [c for row in table.values() for c in row if c not in corners]
-    header = ["Run folder", "Bench"] + corners + ["Total"]
-    rows = []
+        for by_corner in table.values():
+            corners += [corner for corner in by_corner if corner not in corners]
+    print("| " + " | ".join(["Run folder", "Bench"] + corners + ["Total"]) + " |")
+    print("|" + "---|" * (len(corners) + 3))
     grand = 0.0
     for folder, table in tables.items():
         for label, by_corner in table.items():
-            total = sum(sum(v for v in values if v is not None) for values in by_corner.values())
-            grand += total
-            rows.append([folder.name, label] + [cell(by_corner.get(c, [])) for c in corners] + [f"{total:.0f}"])
-    rows.append(["all", "simulations"] + [""] * len(corners) + [f"{grand:.0f}"])
-
-    if args.rst:
-        print(".. list-table::\n   :header-rows: 1\n")
-        for row in [header] + rows:
-            print("   * - " + "\n     - ".join(row))
-    else:
-        print("| " + " | ".join(header) + " |")
-        print("|" + "---|" * len(header))
-        for row in rows:
-            print("| " + " | ".join(row) + " |")
+            seconds = [value for values in by_corner.values() for value in values]
+            total = "not measured" if None in seconds else f"{sum(seconds):.0f}"
+            grand += sum(value for value in seconds if value is not None)
+            print("| " + " | ".join([folder.name, label] + [cell(by_corner.get(c, [])) for c in corners]
+                                    + [total]) + " |")
+    print("| all | simulations |" + " |" * len(corners) + f" {grand:.0f} |")
     print(f"cpu_seconds_simulations = {grand:.0f}")
-
 
 if __name__ == "__main__":
     main()
