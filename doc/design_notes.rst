@@ -713,3 +713,14 @@ word that flips. TMAX 0.24 or 0.2 ns flips no word. reltol 1e-3, which is tighte
 2e-3, keeps INT1's state within 55 uV of the bench's setting but flips 8 words in 0 dB mode. That
 moves gain_0db_db by -0.105 dB and gain_step_db by +0.105 dB, against the 0.027 dB margin of
 gain_step at tt. A figure compared across numerical settings is only resolved to about 0.1 dB.
+
+chgtol 2e-14 ran through both modes at tt and took 13% fewer Newton iterations (146021 against
+168698 in 0 dB mode, 146136 against 167295 in 14 dB mode). It flipped 20 of 128 words in 0 dB mode,
+which moved gain_0db_db by only +0.0008 dB, and 52 words in 14 dB mode, which moved the 14 dB
+amplitude by -0.111 dB. gain_step_db read 13.615 dB against its 13.7 dB floor, so we did not take
+it. The runs were the assembled decks of ``signoff sim signoff/watfold.toml modulator --corner tt``
+at d4f7820 (extracted array), rerun with only the options line changed.
+
+The whole-modulator decks are thus the floor of the CI budget as long as the gain step at tt sits
+within the 0.1 dB that numerical settings move it. Six mode runs of 1020 to 1300 CPU s each make
+100 to 130 of the 180 minutes, and no setting that saves time has left their words alone.
