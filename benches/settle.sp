@@ -202,7 +202,9 @@ xfl2n out2n 0 cparasitic c=0.5p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* noopiter skips the direct Newton attempt of each operating point, which fails at every op of
+* this deck before gmin stepping solves it. The levels and the runs are the same.
+option method=gear reltol=1e-4 noopiter
 set filetype=ascii
 save outp outn out2p out2n nbias vcmo xota1.ctrl xota2.ctrl
 
