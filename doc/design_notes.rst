@@ -687,6 +687,57 @@ output common mode moved 1.05 mV over two cycles at ff_hot, failing its 1 mV ste
 three settle frames before the step instead of four (twice the drift at ff_hot), and KLU in the
 settle bench (five times slower in the transient).
 
+Settle bench operating points and lead-in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Profiled at tt with ngspice on the assembled deck of ``signoff sim`` (commit d4f7820, schematic
+OTAs with the extracted array), the settle bench spends about 20 CPU s in its 15 operating points
+and about 60 s in each of its two transients. Every operating point first tries direct Newton,
+fails, and then converges by gmin stepping. ``option noopiter`` skips the failing attempt. The
+search reaches the same holding levels, every transient starts from the same solution, and every
+figure of the bench is unchanged at all three corners (commit bfa32ae). The search error moved by
+at most 0.0006 mV.
+
+.. list-table:: CMFB search alone, ngspice user CPU s and Newton iterations (assembled deck)
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - noopiter
+   * - tt
+     - 20.1 s, 8240
+     - 13.3 s, 6453
+   * - ss_cold
+     - 12.5 s, 5801
+     - 11.5 s, 5669
+   * - ff_hot
+     - 24.6 s, 9107
+     - 17.3 s, 8214
+
+The whole run is still about 115 to 130 CPU s a corner, far over the 70 s it should take. Tried
+and not taken:
+
+- A lead-in without the 50 ps step limit. The transient stops at a set time with ``set
+  nostepsizelimit``, which leaves only the truncation error to set the step, then ``unset
+  nostepsizelimit`` and ``resume`` bring back the 50 ps limit. The pause prints
+  "doAnalyses: Too many iterations without convergence", which is the stale message of an earlier
+  step that was cut and retried, and the run goes on. With the 50 ps limit from two loop cycles
+  before the step, a run took 64 CPU s at tt and 71 s at ss_cold. settle_ns moved by at most
+  0.005 ns, but out_cm_drift went from 0.145 and 0.169 mV to 0.799 and 0.774 mV at tt, and from
+  0.140 to 0.910 mV in the 14 dB mode at ss_cold. With the limit from two frames before the step
+  (87 to 91 CPU s), the drift still moved by 0.13 mV at tt and 0.21 mV at ss_cold. The output
+  common mode at the step carries the integration error of the whole lead-in.
+- Seven bisections and three Illinois false-position steps in the CMFB search, as in the loop
+  bench (11 operating points, 13 CPU s at tt). The levels landed within 15 uV of the bisection's,
+  whose own step is 18 uV, and the search error fell from 0.30 to 2.11 mV to below 0.23 mV. The
+  settling figures moved by at most 0.0024 ns at ss_cold and ff_hot, but out_cm_drift_0db_mv at
+  ff_hot went from 0.386 to 0.323 mV, more than a tenth of its margin.
+
+The drift figure moves that much because it reads the common mode 0.2 ns after the G switches
+open. A 45 ps step at ff_hot (no other change) read 0.743 mV in the 14 dB mode against 0.311 mV
+at 50 ps. Any change to the lead-in's numerics moves it by more than a tenth of its margin, so the
+settle bench cannot get much cheaper until that check reads the common mode away from an edge.
+
 Modulator bench time goes to edges, and its gain figures move by whole words
 ----------------------------------------------------------------------------
 
