@@ -45,6 +45,8 @@ let rt = vector(5)
 let k = 0
 foreach v 0.225 0.4 0.6 0.8 0.975
   alterparam vin=$v
+  * reset clears the analysis time: print it first
+  rusage time
   reset
   op
   let rb[k] = 0.01/abs(i(vdb))
@@ -53,6 +55,8 @@ end
 let k = 0
 foreach v 0.35 0.4 0.6 0.75 0.85
   alterparam vnode=$v
+  * reset clears the analysis time: print it first
+  rusage time
   reset
   op
   let ro[k] = 0.01/abs(i(vdo))

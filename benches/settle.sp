@@ -257,6 +257,8 @@ foreach mode 1 0
   alterparam hgmode = $mode
   alterparam hold1 = $mid1
   alterparam hold2 = $mid2
+  * reset clears the analysis time: print it first
+  rusage time
   reset
   let tstop = tstep + thold + 0.2e-9
   * The print step sets a 50 ps step limit, which the steadiness check needs: at 0.1 ns the output

@@ -23,10 +23,10 @@ def test_sums_each_deck_of_a_run(tmp_path):
     assert cpu_table.run_seconds(run) == pytest.approx(42.5)
 
 
-def test_last_cumulative_figure_of_a_log_counts(tmp_path):
+def test_figures_printed_before_each_reset_add_up(tmp_path):
     run = deck_run(tmp_path / "run", 10.0)
     (run / "deck0.log").write_text(LOG.format(10.0) + LOG.format(25.0))
-    assert cpu_table.run_seconds(run) == pytest.approx(25.0)
+    assert cpu_table.run_seconds(run) == pytest.approx(35.0)
 
 
 def test_command_bench_figure_wins(tmp_path):

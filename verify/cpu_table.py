@@ -35,7 +35,8 @@ def run_seconds(folder):
         found = ANALYSIS.findall(log.read_text(errors="replace"))
         if not found:
             raise TallyError(f"{log}: no CPU time in the ngspice log")
-        total += float(found[-1])          # cumulative over the session
+        # reset clears the figure, so a deck prints it before each reset and once at its end
+        total += sum(float(seconds) for seconds in found)
     return total
 
 
