@@ -687,6 +687,40 @@ output common mode moved 1.05 mV over two cycles at ff_hot, failing its 1 mV ste
 three settle frames before the step instead of four (twice the drift at ff_hot), and KLU in the
 settle bench (five times slower in the transient).
 
+Array taps bench: step control apart from Newton
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The array bench spends most of its time points in steps of 0.3 to 50 ps around the Pe, P and I
+edges of each phase, and truncation error sets them. The taps need Newton converged to reltol
+1e-4, the steps do not: trtol=30 (default 7) widens the steps alone. A seed takes 21300 to 22000
+iterations instead of 30800 to 31900, and 16.6 to 18.2 CPU s instead of 25.6 to 35.2 s (the
+earlier runs shared the machine with more jobs).
+
+We ran ``signoff sim signoff/sampler.toml taps --corner C --samples 3 -j 1`` on the extracted
+array, seeds 1 to 3, on d4f7820 (trtol 7) and 7e0aa88 (trtol 30):
+
+======= ==== ======================= =======================
+corner  seed alias_rejection_db (dB) tap_error_max_ppm
+======= ==== ======================= =======================
+tt      1    79.87 to 79.77          288.1 to 287.2
+tt      2    69.20 to 69.25          377.2 to 377.4
+tt      3    68.68 to 68.68          436.7 to 435.3
+ss_cold 1    79.76 to 79.74          270.6 to 269.0
+ss_cold 2    69.12 to 68.85          359.1 to 362.0
+ss_cold 3    68.43 to 68.41          420.0 to 419.8
+ff_hot  1    79.98 to 79.99          313.4 to 309.2
+ff_hot  2    69.39 to 69.33          397.0 to 395.0
+ff_hot  3    69.05 to 69.04          455.6 to 456.2
+======= ==== ======================= =======================
+
+The largest move is 0.27 dB, against a tenth of the row's 3.4 dB margin (0.34 dB). The 14 dB
+mode's own figure moves by up to 1.0 dB near 83 dB, where it is never the worst. We did not rerun
+the seed that sets the 20-seed worst case.
+
+Tried and not taken: reltol 1e-3 (46% fewer iterations, tt seed 2 moved 0.38 dB), trtol 50 (40%
+fewer, the ff_hot seeds moved 0.38, 0.42 and 0.45 dB), and reltol 1e-3 with trtol 0.7, Newton
+loose and steps as before (8% fewer, tt seed 2 moved 0.13 dB).
+
 Modulator bench time goes to edges, and its gain figures move by whole words
 ----------------------------------------------------------------------------
 
