@@ -721,6 +721,45 @@ Tried and not taken: reltol 1e-3 (46% fewer iterations, tt seed 2 moved 0.38 dB)
 fewer, the ff_hot seeds moved 0.38, 0.42 and 0.45 dB), and reltol 1e-3 with trtol 0.7, Newton
 loose and steps as before (8% fewer, tt seed 2 moved 0.13 dB).
 
+Flash bench: trip points move by a whole step with any new time points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A flash seed at tt takes about 3800 time points and 13400 iterations. The points sit at the
+clock edges: 36% in the first nanosecond after each decision, 30% from 6.7 to 8 ns (end of G),
+14% around the read window from 1.5 to 3.3 ns, and 17% at the 1 ns cap through the rest of I.
+Every change that moved time points also moved some trip point by a whole step of the search
+(1.25 mV, a tenth of the row's margin), so the deck is unchanged. We ran each change on seed 1 at
+tt with ngspice on the deck that ``signoff sim signoff/watfold.toml flash`` assembles on d4f7820,
+trtol 30 also on seeds 1 to 3 at tt, ss_cold and ff_hot, and trtol 14 on seed 2 at tt:
+
+============================================== ========== ==========================================
+change                                         iterations trip points moved
+============================================== ========== ==========================================
+none (trtol 7, 1 ns cap)                       13441
+trtol 14                                       12264      tt seed 2 trip0_down by -1.25 mV
+trtol 30                                       11573      tt seed 2 trip0_down -1.25 mV, ss_cold
+                                                          seed 3 trip1_up +1.22 mV
+trtol 100                                      11741      trip2_up +1.28 mV
+2 ns cap                                       12885      trip1_up and trip2_up +1.25 mV
+0.5 ns cap (finer)                             14393      trip2_down +1.25 mV
+read windows on the clock corners              12361      three trip points
+the same with trtol 30                         10469      four trip points by 1.22 mV
+clocks from B sources, no breakpoints          16261      up to 24 mV
+============================================== ========== ==========================================
+
+With trtol 30 the row figure, threshold_error_mv, moved by at most 0.035 mV on all nine runs,
+because neither moved trip point was a seed's largest error. A read window on the clock corners
+means the misread check from 0.95 ns to the fall of lat, and the levels read from 6.77 to 7.17 ns,
+which adds no breakpoint.
+
+Cause: the last test levels of each search lie within a step of the trip point, and a decision
+that close is slow. In the run with moved windows and trtol 30, the first up test of comparator 0
+at tt seed 1 sat 0.6 mV above its trip point. d started to rise only at 0.7 ns, after ga switched,
+reached 1.23 V at 0.95 ns and fell back to 0 V by 1.2 ns. Such a decision goes either way with
+the numerics. At reltol 1e-4, ss_cold seed 3 reads trip1_up where trtol 30 does and tt seed 2 reads
+trip0_down where trtol 7 does, so at reltol 1e-3 the bench resolves each trip point to about one
+step, whichever setting we take.
+
 Modulator bench time goes to edges, and its gain figures move by whole words
 ----------------------------------------------------------------------------
 
