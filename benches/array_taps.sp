@@ -163,8 +163,8 @@ rqr qr 0 1T
 set num_threads=1
 * Skip gmin and source stepping, which fail on the floating holding plates at tt and ss_cold, for
 * the transient operating point: sampling sets each plate before its first window.
-* trtol 30 widens the time steps alone and keeps Newton at reltol 1e-4, which the taps need: a
-* third fewer iterations; reltol 1e-3 and trtol 50 each moved a seed's figure by 0.4 dB
+* trtol 30 widens the time steps and leaves Newton at reltol 1e-4, which the taps need. reltol 1e-3
+* or trtol 50 moved a seed's figure by 0.4 dB.
 option method=gear reltol=1e-4 trtol=30 klu gminsteps=0 srcsteps=0
 set filetype=ascii
 save v(qp) v(qn) v(qr) v(inp) v(inn)

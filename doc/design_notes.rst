@@ -692,9 +692,10 @@ Array taps bench: step control apart from Newton
 
 The array bench spends most of its time points in steps of 0.3 to 50 ps around the Pe, P and I
 edges of each phase, and truncation error sets them. The taps need Newton converged to reltol
-1e-4, the steps do not: trtol=30 (default 7) widens the steps alone. A seed takes 21300 to 22000
-iterations instead of 30800 to 31900, and 16.6 to 18.2 CPU s instead of 25.6 to 35.2 s (the
-earlier runs shared the machine with more jobs).
+1e-4, the steps less so: trtol=30 (default 7) widens the steps alone. A seed takes 21300 to 22000
+iterations instead of 30800 to 31900. Seed 1 run side by side with the old deck took 16.9 instead
+of 24.9 CPU s at tt, 16.5 instead of 23.9 s at ss_cold and 18.7 instead of 26.2 s at ff_hot
+(ngspice's analysis time, on a machine shared with other jobs).
 
 We ran ``signoff sim signoff/sampler.toml taps --corner C --samples 3 -j 1`` on the extracted
 array, seeds 1 to 3, on d4f7820 (trtol 7) and 7e0aa88 (trtol 30):
@@ -714,8 +715,25 @@ ff_hot  3    69.05 to 69.04          455.6 to 456.2
 ======= ==== ======================= =======================
 
 The largest move is 0.27 dB, against a tenth of the row's 3.4 dB margin (0.34 dB). The 14 dB
-mode's own figure moves by up to 1.0 dB near 83 dB, where it is never the worst. We did not rerun
-the seed that sets the 20-seed worst case.
+mode's own figure moves by up to 1.0 dB near 83 dB, where it is not the worst on these seeds.
+
+We then ran all 20 seeds at each corner with ngspice on the decks that signoff assembled for seed
+1 (seed line changed, the same post script), with trtol 7 and trtol 30:
+
+======= ================================ ==================== ===============
+corner  worst seed, alias_rejection (dB) largest move (dB)    CPU s a seed
+======= ================================ ==================== ===============
+tt      seed 19, 63.44 to 63.48          0.23 (seed 12, 13)   25.8-30.3 to
+                                                              16.9-21.5
+ss_cold seed 19, 63.59 to 63.61          0.27 (seed 2)        24.2-31.5 to
+                                                              17.4-22.7
+ff_hot  seed 19, 63.27 to 63.30          0.33 (seed 4)        24.0-30.3 to
+                                                              17.0-20.1
+======= ================================ ==================== ===============
+
+The two settings ran side by side on the shared machine, so their CPU figures compare. The worst
+seeds read 0.01 to 0.02 dB above the README's CI figures (63.43, 63.58 and 63.25 dB) at trtol 7
+already.
 
 Tried and not taken: reltol 1e-3 (46% fewer iterations, tt seed 2 moved 0.38 dB), trtol 50 (40%
 fewer, the ff_hot seeds moved 0.38, 0.42 and 0.45 dB), and reltol 1e-3 with trtol 0.7, Newton
@@ -725,12 +743,12 @@ Flash bench: trip points move by a whole step with any new time points
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A flash seed at tt takes about 3800 time points and 13400 iterations. The points sit at the
-clock edges: 36% in the first nanosecond after each decision, 30% from 6.7 to 8 ns (end of G),
-14% around the read window from 1.5 to 3.3 ns, and 17% at the 1 ns cap through the rest of I.
+clock edges: 36% in the first 1.5 ns after each decision, 30% from 6.5 to 8 ns (end of G), 16%
+around the read window from 1.5 to 3.3 ns, and 14% at the 1 ns cap through the rest of I.
 Every change that moved time points also moved some trip point by a whole step of the search
 (1.25 mV, a tenth of the row's margin), so the deck is unchanged. We ran each change on seed 1 at
 tt with ngspice on the deck that ``signoff sim signoff/watfold.toml flash`` assembles on d4f7820,
-trtol 30 also on seeds 1 to 3 at tt, ss_cold and ff_hot, and trtol 14 on seed 2 at tt:
+trtol 30 also on seeds 1 to 3 at tt, ss_cold and ff_hot, and trtol 14 on seeds 1 and 2 at tt:
 
 ============================================== ========== ==========================================
 change                                         iterations trip points moved
@@ -748,9 +766,12 @@ clocks from B sources, no breakpoints          16261      up to 24 mV
 ============================================== ========== ==========================================
 
 With trtol 30 the row figure, threshold_error_mv, moved by at most 0.035 mV on all nine runs,
-because neither moved trip point was a seed's largest error. A read window on the clock corners
-means the misread check from 0.95 ns to the fall of lat, and the levels read from 6.77 to 7.17 ns,
-which adds no breakpoint.
+because neither moved trip point was a seed's largest error. Its 30 seeds at tt (``signoff sim
+signoff/watfold.toml flash --corner tt --samples 30 -j 2``, schematic, the deck of d4f7820 with
+trtol=30) read 7.471 mV at 3 sigma against the 7.46 mV of the README's CI run, at 19.6 user CPU s a
+seed against about 23 s. We still kept trtol 7, as the model bench takes the trip points as they
+are. A read window on the clock corners means the misread check from 0.95 ns to the fall of lat,
+and the levels read from 6.77 to 7.17 ns, which adds no breakpoint.
 
 Cause: the last test levels of each search lie within a step of the trip point, and a decision
 that close is slow. In the run with moved windows and trtol 30, the first up test of comparator 0
