@@ -137,9 +137,9 @@ IM3, two -8 dBFS tones, 1.0 and 2.2 MHz (dBc)        -89.63  -89.93   -87.06  -8
 Input noise a sample, 0 dB mode (uV rms)             553     468      636     468     553     636                       .noise estimate, MB
 Input noise a sample, 14 dB mode (uV rms)            119     101      137     101     119     137                       .noise estimate, MB
 Sampling network
-Alias rejection at 36.5 MHz, worst of 20 seeds (dB)  64.51   63.72    64.25   63.72   64.51   64.51   60 min            extracted, CI
+Alias rejection at 36.5 MHz, worst of 20 seeds (dB)  64.51   63.73    64.25   63.73   64.51   64.51   60 min            extracted, CI
 Alias rejection, median of 20 seeds (dB)             69.2    67.3     68.4    67.3    69.2    69.2                      extracted, CI
-Alias rejection, array alone, worst seed (dB)        63.43   63.58    63.25   63.25   63.43   63.58   60 min            extracted, CI
+Alias rejection, array alone, worst seed (dB)        63.48   63.61    63.30   63.30   63.48   63.61   60 min            extracted, CI
 Rejection of a real 36.5 MHz tone (dB)               57.70   57.47                    57.70                             schematic, SK2
 Pe skew, spread of the six mean delays (ps)          0.21    0.13     0.09    0.09    0.21    0.21                      schematic, SK1
 Integrators
@@ -179,7 +179,7 @@ rejection").
 =====  =====================================================================================
 Run    What ran
 =====  =====================================================================================
-CI     the CI run of commit 0d1ae70, ``signoff run signoff/sampler.toml`` then
+CI     the CI run of commit 48eea74, ``signoff run signoff/sampler.toml`` then
        ``signoff run signoff/watfold.toml`` ("Watfold", section "Results")
 FL     the flow bench inside that CI run, routed gate netlist of the sequencer and output
        register, OpenSTA's report_power at the typical Liberty ("Logic", section "Flow")

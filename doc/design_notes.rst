@@ -869,3 +869,34 @@ at d4f7820 (extracted array), rerun with only the options line changed.
 The whole-modulator decks are thus the floor of the CI budget as long as the gain step at tt sits
 within the 0.1 dB that numerical settings move it. Six mode runs of 1020 to 1300 CPU s each make
 100 to 130 of the 180 minutes, and no setting that saves time has left their words alone.
+
+Three attempts on the budget
+----------------------------
+
+The CI run stays over its 180 CPU minutes after three attempts, each recorded above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Changes taken
+     - CI run
+   * - 1
+     - KLU in the taps, array and flash decks, the start-up record cut to 24 loop cycles, the
+       loop bench's CMFB search in 12 operating points
+     - cdcd9e3, 383 CPU minutes with four more runs on the machine
+   * - 2
+     - noopiter in the settle bench (its figures unchanged), trtol 30 in the array bench (a third
+       fewer iterations a seed), the analysis time of the decks that reset counted in full
+     - 48eea74, 357.6 CPU minutes and 4488 s with up to eight more runs at the lowest priority
+   * - 3
+     - none: chgtol 2e-14 in the modulator deck saved 13% of its iterations and read the gain
+       step 13.615 dB at tt
+     - none
+
+Run alone, the benches add to 280 to 300 CPU minutes. The six whole-modulator mode runs take 100
+to 130 of them, and the locked rows that they print are resolved only to about 0.1 dB across
+numerical settings, against the gain step's 0.027 dB margin at tt. We see no cheaper modulator
+run before OTA1's gain gives that row more margin. The settle bench's common-mode drift check
+and the flash bench's trip points move by more than a tenth of their margin under any new time
+points, which bounds those two benches as well.

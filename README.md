@@ -37,12 +37,10 @@ The output level is (word - 2) / 2 of full scale.
 
 ## Results
 
-Every figure below comes from the CI run of commit 0d1ae70 (`.ci/run` in a fresh clone with an
-empty HOME), which runs `signoff run signoff/sampler.toml` (verdict SIGNOFF PASS) and then
-`signoff run signoff/watfold.toml`, in which every row is met. That run failed its faults check
-on dac_unit_oversized (design notes, "DAC element bench window"). The CI run of commit 2077c91,
-with the model bench's fix, ended SIGNOFF PASS for watfold.toml and took 57 minutes. "Extracted" means the drawn
-sampling array, extracted with its capacitance, with every other block from its schematic.
+Every figure below comes from the CI run of commit 48eea74 (`.ci/run` in a fresh clone with an
+empty HOME), which runs `signoff run signoff/sampler.toml` and then `signoff run
+signoff/watfold.toml`. Both ended SIGNOFF PASS, with every row met and every fault caught.
+"Extracted" means the drawn sampling array, extracted with its capacitance, with every other block from its schematic.
 "Schematic" means no block of the bench is drawn. "Model" means the Python model fitted at the
 corner to its block benches with the extracted array (doc/model.rst).
 
@@ -53,11 +51,11 @@ corner to its block benches with the extracted array (doc/model.rst).
 | gain_step (14.0 +- 0.3 dB) | modulator.gain_step_db | 13.73 | 13.78 | 13.93 | modulator | extracted |
 | power (at most 2.8 mW at tt) | modulator.power_mw | 2.23 | | | modulator | extracted |
 | model_agreement (at most 1% FS) | modulator.model_error_pct | 0.759 | 0.750 | 0.399 | modulator | extracted and model |
-| sndr_0db (at least 55 dB) | model.sndr_0db_db | 60.24 | 60.98 | 59.82 | model | model |
-| sndr_14db (stretch, at least 52 dB) | model.sndr_14db_db | 60.45 | 60.27 | 59.88 | model | model |
-| im3 (stretch, at most -70 dBc) | model.im3_dbc | -89.63 | -89.93 | -87.06 | model | model |
-| alias_rejection (at least 60 dB, worst of 20 seeds) | taps.alias_rejection_db | 64.51 | 63.72 | 64.25 | taps | extracted |
-| alias_rejection on the array alone (at least 60 dB, 20 seeds) | taps.alias_rejection_db | 63.43 | 63.58 | 63.25 | taps of sampler.toml | extracted |
+| sndr_0db (at least 55 dB) | model.sndr_0db_db | 60.46 | 60.79 | 59.76 | model | model |
+| sndr_14db (stretch, at least 52 dB) | model.sndr_14db_db | 60.45 | 61.10 | 59.89 | model | model |
+| im3 (stretch, at most -70 dBc) | model.im3_dbc | -89.63 | -89.78 | -86.96 | model | model |
+| alias_rejection (at least 60 dB, worst of 20 seeds) | taps.alias_rejection_db | 64.51 | 63.73 | 64.25 | taps | extracted |
+| alias_rejection on the array alone (at least 60 dB, 20 seeds) | taps.alias_rejection_db | 63.48 | 63.61 | 63.30 | taps of sampler.toml | extracted |
 | settling (at most 18 ns) | settle.settle_ns | 14.15 | 17.27 | 11.91 | settle | extracted |
 | phase_margin (at least 60 deg) | loop.phase_margin_deg | 84.2 | 80.3 | 84.8 | loop | schematic |
 | flash_threshold (at most 20 mV, 3 sigma of 30 seeds) | flash.threshold_error_mv | 7.46 | 8.55 | 8.34 | flash | schematic |
@@ -203,38 +201,42 @@ and checks that the other tools are present.
 
 `make test` ends with `make cpu-table` (verify/cpu_table.py), which sums the CPU figure of every
 run in the run folders of both configurations: a command bench's own `cpu_seconds` (itself and
-every child, from getrusage), else the `Total analysis time` that each deck prints. `.ci/run`
-prints its wall time and the CPU of the whole run (`times`).
+every child, from getrusage), else the `Total analysis time` that each deck prints before each
+`reset` and at its end. `.ci/run` prints its wall time and the CPU of the whole run (`times`).
 
-The fresh-clone `.ci/run` of commit cdcd9e3 with an empty HOME ended SIGNOFF PASS for both
-configurations in 3973 s of wall time and 383 CPU minutes (381.5 user and 1.7 system, children
-included). The machine had 8 cores and ran four more ngspice runs beside CI for its first 50
-minutes (load 12 to 16), so every figure below is inflated. The analysis time that ngspice prints
-counts time spent waiting for a core too: the deck benches sum to 452 minutes, more than the run's
-383 CPU minutes. The modulator, model and startup figures are CPU seconds.
+The fresh-clone `.ci/run` of commit 48eea74 with an empty HOME ended SIGNOFF PASS for both
+configurations in 4488 s of wall time and 357.6 CPU minutes (356.1 user and 1.5 system, children
+included). The machine had 8 cores. CI itself ran up to 14 ngspice runs at once, and 4 to 8 more
+runs at the lowest priority shared the machine for most of it (load 12 to 23), so every figure
+below reads high. The analysis time that ngspice prints is wall time and counts the time spent
+waiting for a core: the deck benches sum to 475 minutes, more than the run's 358 CPU minutes. The
+modulator, model and startup figures are CPU seconds.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Total s |
 |---|---|---|---|---|---|
-| modulator (two modes and the model's blocks) | 1 a corner | 3295 | 3144 | 3245 | 9684 |
-| model | 1 a corner | 333 | 326 | 317 | 976 |
-| taps | 20 seeds a corner | 1620 (median 72.5) | 3401 (median 180.3) | 2655 (median 119.4) | 7676 |
-| taps of sampler.toml | 20 seeds a corner | 539 (median 27.0) | 552 (median 27.3) | 531 (median 26.2) | 1623 |
-| flash | 30 seeds a corner | 2249 (median 74.8) | 1100 (median 36.7) | 1340 (median 45.4) | 4689 |
-| settle | 1 a corner | 175 | 197 | 223 | 595 |
-| loop | 1 a corner | 93 | 87 | 79 | 259 |
-| startup | 1 a corner | 222 | 208 | 202 | 632 |
-| fault dac_unit_oversized (model) | 1 a corner | 316 | 295 | 265 | 876 |
-| fault ota1_outputs_crossed (loop) | 1 a corner | 35 | 30 | 25 | 91 |
+| modulator (two modes and the model's blocks) | 1 a corner | 3080 | 2906 | 3068 | 9055 |
+| model | 1 a corner | 310 | 306 | 304 | 919 |
+| taps | 20 seeds a corner | 2567 (median 139.3) | 2484 (median 113.4) | 2126 (median 110.5) | 7178 |
+| taps of sampler.toml | 20 seeds a corner | 546 (median 26.3) | 459 (median 20.5) | 413 (median 20.2) | 1418 |
+| flash | 30 seeds a corner | 2945 (median 98.2) | 1298 (median 41.7) | 2460 (median 81.8) | 6703 |
+| settle | 1 a corner | 381 | 509 | 521 | 1410 |
+| loop | 1 a corner | 75 | 60 | 112 | 247 |
+| startup | 1 a corner | 199 | 196 | 188 | 582 |
+| fault dac_unit_oversized (model) | 1 a corner | 327 | 303 | 284 | 914 |
+| fault ota1_outputs_crossed (loop) | 1 a corner | 38 | 34 | 29 | 101 |
 | rtl, flow, fault hg_outside_g | once | not measured | | | |
 
-Run alone at tt with one ngspice thread a run on a machine with three to seven other runs
-(`signoff sim`), the same benches take: a modulator mode 1020 to 1300 CPU s (2331 s for the whole
-bench), the model 270 to 290 s, a taps seed 65 s, an array seed 26 s, a flash seed 23 s, settle
-125 s, loop 31 s and startup 164 s. Those figures add to about 290 CPU minutes for the whole CI
-run, against the 180-minute limit for a two-core machine, which stands in `signoff/pending`
-(cpu_budget). KLU in the seeded decks, the shorter start-up record and the shorter CMFB search
-gave the savings so far (design notes, "CI over its CPU budget"). The whole-modulator run did not
-get cheaper without moving its words (design notes, "Modulator bench time goes to edges").
+Run alone with one ngspice thread a run (`signoff sim`, a few other runs on the machine), the
+same benches take: a modulator mode 1020 to 1300 CPU s (2959 s for the whole bench at tt with the
+model's blocks), the model 270 to 310 s, a taps seed 58 to 65 s at every corner, an array seed 17
+to 19 s, a flash seed 23 s, settle 115 to 130 s, loop 31 s and startup 164 s. Those figures add to
+280 to 300 CPU minutes for the whole CI run, against the 180-minute limit for a two-core machine,
+which stands in `signoff/pending` (cpu_budget). The six modulator mode runs alone take 100 to 130
+of those minutes, and every numerical setting that made them cheaper moved the gain step by about
+0.1 dB against its 0.027 dB margin at tt (design notes, "Modulator bench time goes to edges").
+KLU in the seeded decks, the shorter start-up record, the shorter CMFB search, trtol 30 in the
+array bench and noopiter in the settle bench gave the savings so far (design notes, "CI over its
+CPU budget").
 
 The model's block benches run in the model bench and again in the modulator bench, and a third
 time when the planted DAC fault reruns the model bench. The locked rows name figures of both
