@@ -888,7 +888,7 @@ The CI run stays over its 180 CPU minutes after three attempts, each recorded ab
    * - 2
      - noopiter in the settle bench (its figures unchanged), trtol 30 in the array bench (a third
        fewer iterations a seed), the analysis time of the decks that reset counted in full
-     - 48eea74, 357.6 CPU minutes and 4488 s with up to eight more runs at the lowest priority
+     - 48eea74, 357.6 CPU minutes and 4488 s with up to eight more runs on the machine
    * - 3
      - none: chgtol 2e-14 in the modulator deck saved 13% of its iterations and read the gain
        step 13.615 dB at tt

@@ -207,7 +207,8 @@ every child, from getrusage), else the `Total analysis time` that each deck prin
 The fresh-clone `.ci/run` of commit 48eea74 with an empty HOME ended SIGNOFF PASS for both
 configurations in 4488 s of wall time and 357.6 CPU minutes (356.1 user and 1.5 system, children
 included). The machine had 8 cores. CI itself ran up to 14 ngspice runs at once, and 4 to 8 more
-runs at the lowest priority shared the machine for most of it (load 12 to 23), so every figure
+ngspice runs shared the machine for most of it, at the lowest priority from its 30th minute
+(load 12 to 23), so every figure
 below reads high. The analysis time that ngspice prints is wall time and counts the time spent
 waiting for a core: the deck benches sum to 475 minutes, more than the run's 358 CPU minutes. The
 modulator, model and startup figures are CPU seconds.
