@@ -900,3 +900,23 @@ numerical settings, against the gain step's 0.027 dB margin at tt. We see no che
 run before OTA1's gain gives that row more margin. The settle bench's common-mode drift check
 and the flash bench's trip points move by more than a tenth of their margin under any new time
 points, which bounds those two benches as well.
+
+Taps bench: a cheaper deck, and a row resolved to about a dB a seed
+-------------------------------------------------------------------
+
+About 6500 of a taps seed's 7567 time points sit within 0.8 ns of the clock edges, at steps of
+10 to 20 ps that the truncation error of small device charges sets through chgtol (1e-14). We
+tried, outside CI on the decks that ``signoff sim signoff/watfold.toml taps`` assembles at
+d4f7820 (extracted array, 20 seeds a corner), a deck with chgtol 5e-13, noopiter with
+gminsteps=0 (source stepping gives the same operating point to the bit at tt and ss_cold) and
+one more pulse source that puts a time point on each window's start read. It takes 0.58 to 0.60
+of the Newton iterations, about 34 to 43 CPU s a seed. chgtol 1e-12 broke the transient
+operating point of one seed in 60, and the deck without the read points misread a window start
+by 10 to 30 uV (ff_hot seed 4 at 62.52 dB against 66.67 dB).
+
+It moves the rows from 64.51, 63.73 and 64.25 dB to 65.37, 63.65 and 64.44 dB at tt, ss_cold and
+ff_hot. The tt move is more than a tenth of the 4.5 dB margin, so the deck is not taken yet. A
+change that loosens nothing, the step cap at 0.49 ns in place of 0.5 ns, moves the rows to 65.37,
+62.50 and 64.25 dB and the seeds by 0.53, 1.13 and 0.59 dB rms (up to 4.41 dB on one seed). The
+bench thus resolves alias_rejection_db to about a dB a seed, and the tenth-of-margin test cannot
+tell a cheaper deck from a null change. That stands in signoff/pending (taps_resolution).
