@@ -40,7 +40,8 @@ The output level is (word - 2) / 2 of full scale.
 Every figure below comes from the CI run of commit 48eea74 (`.ci/run` in a fresh clone with an
 empty HOME), which runs `signoff run signoff/sampler.toml` and then `signoff run
 signoff/watfold.toml`. Both ended SIGNOFF PASS, with every row met and every fault caught.
-"Extracted" means the drawn sampling array, extracted with its capacitance, with every other block from its schematic.
+"Extracted" means the drawn sampling array, extracted with its capacitance, with every other
+block from its schematic.
 "Schematic" means no block of the bench is drawn. "Model" means the Python model fitted at the
 corner to its block benches with the extracted array (doc/model.rst).
 
@@ -208,10 +209,9 @@ The fresh-clone `.ci/run` of commit 48eea74 with an empty HOME ended SIGNOFF PAS
 configurations in 4488 s of wall time and 357.6 CPU minutes (356.1 user and 1.5 system, children
 included). The machine had 8 cores. CI itself ran up to 14 ngspice runs at once, and 4 to 8 more
 ngspice runs shared the machine for most of it, at the lowest priority from its 30th minute
-(load 12 to 23), so every figure
-below reads high. The analysis time that ngspice prints is wall time and counts the time spent
-waiting for a core: the deck benches sum to 475 minutes, more than the run's 358 CPU minutes. The
-modulator, model and startup figures are CPU seconds.
+(load 12 to 23), so every figure below reads high. The analysis time that ngspice prints is wall
+time and counts the time spent waiting for a core: the deck benches sum to 475 minutes, more than
+the run's 358 CPU minutes. The modulator, model and startup figures are CPU seconds.
 
 | Bench | Runs | tt | ss_cold | ff_hot | Total s |
 |---|---|---|---|---|---|
@@ -233,8 +233,8 @@ model's blocks), the model 270 to 310 s, a taps seed 58 to 65 s at every corner,
 to 19 s, a flash seed 23 s, settle 115 to 130 s, loop 31 s and startup 164 s. Those figures add to
 280 to 300 CPU minutes for the whole CI run, against the 180-minute limit for a two-core machine,
 which stands in `signoff/pending` (cpu_budget). The six modulator mode runs alone take 100 to 130
-of those minutes, and every numerical setting that made them cheaper moved the gain step by about
-0.1 dB against its 0.027 dB margin at tt (design notes, "Modulator bench time goes to edges").
+of those minutes, and every cheaper numerical setting tried either stopped with "timestep too
+small" or moved the gain step by about 0.1 dB against its 0.027 dB margin at tt (design notes, "Modulator bench time goes to edges").
 KLU in the seeded decks, the shorter start-up record, the shorter CMFB search, trtol 30 in the
 array bench and noopiter in the settle bench gave the savings so far (design notes, "CI over its
 CPU budget").
