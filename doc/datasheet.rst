@@ -79,8 +79,10 @@ Source impedance a side, in the benches          100            ohm
 =======================================  ======  =====  ======  =====
 
 Full scale is the differential amplitude of a 0 dBFS sine. In 14 dB mode the nominal gain is
-five. The +3.5 dBFS overload puts no device over the kit's 1.65 V rating at ff_hot (1.482 V at
-most, schematic, "Verification runs outside CI", section "Oxide stress").
+five. The +3.5 dBFS overload puts no device of the sampler, the bootstraps or the boosters over the
+kit's 1.65 V rating at ff_hot (1.482 V at most, schematic, "Verification runs outside CI", section
+"Oxide stress"). The latch-clock delay inverters of the comparators exceed that rating across drain
+and source for a short time at each lat edge.
 
 The characteristics are given at three corners:
 

@@ -142,8 +142,10 @@ peaks and vboost stayed within 10% of 1.1 V. The largest figure on a switch of t
 vboost was held at min(vddd, 1.1 V). The +3.5 dBFS overload raises the sampler figures by at most
 58 mV over the blocker case, and the boost cells by under 1 mV.
 
-The run reads Vgs, Vgd and Vds only, not the gate to bulk. The bias and the phase drivers never
-see more than their own supply and are not in the table.
+The run reads Vgs, Vgd and Vds only, not the gate to bulk. It leaves out the bias and the phase
+drivers, which it simulates but does not read, and the integrators and the comparators, which are
+not in its deck. The latch-clock delay inverters of the comparators exceed 1.65 V across drain and
+source at each lat edge.
 
 CPU: 1345 s for both cases, 684 s of wall time (build/stress.txt, verify/cpu.py).
 
